@@ -1,0 +1,73 @@
+SHELL := /bin/bash
+CELLS := tsd_bias tsd_comp tsd_core
+NETLIST_DIR := build/netlist
+XSCHEM_DIR := $(NETLIST_DIR)/xschem
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/tsd.limits.toml)
+SIGNOFF_SIM := signoff sim signoff/tsd.toml
+
+.PHONY: netlist typ corners corner-name mc gummel unit test clean
+.DELETE_ON_ERROR:
+
+netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+typ: netlist
+	$(SIGNOFF_SIM) sweep --corner tt
+	@echo "figures above: schematic netlists, bench sweep at corner tt, run in build/signoff/tsd.sim.sweep/spec/sweep/tt"
+
+corners: corner-name
+	@$(MAKE) --no-print-directory netlist
+	$(SIGNOFF_SIM) sweep --corner $(CORNER)
+	@echo "figures above: schematic netlists, bench sweep at corner $(CORNER), run in build/signoff/tsd.sim.sweep/spec/sweep/$(CORNER)"
+
+corner-name:
+	@test -n "$(filter $(CORNER),$(CORNERS))" && test "$(words $(CORNER))" = 1 \
+	  || { echo "unknown corner '$(CORNER)'; choose CORNER= one of: $(CORNERS)" >&2; exit 2; }
+
+mc: netlist
+	$(SIGNOFF_SIM) sweep --corner tt --samples 30
+	@echo "figures above: schematic netlists, bench sweep at corner tt, 30 fixed-seed mismatch samples"
+
+gummel:
+	$(SIGNOFF_SIM) gummel --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+# every configuration runs whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
+test: netlist unit
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last" >&2; exit 1;; esac; \
+	  test $$status -eq 0 || exit $$status; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+$(NETLIST_DIR)/tsd_core.spice: xschem/tsd_comp.sym
+
+# xschem exits with 10 on an ERC error, but a missing symbol only leaves a
+# comment in the netlist and a line in the log, so both are searched. It also
+# appends the .subckt of every child and a .end: only the cell's own is kept.
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile
+	@mkdir -p $(HOME)/.xschem $(XSCHEM_DIR)
+	@rm -f $(XSCHEM_DIR)/$*.spice $(XSCHEM_DIR)/$*.log
+	$(XSCHEM) -o $(CURDIR)/$(XSCHEM_DIR) -N $*.spice -l $(CURDIR)/$(XSCHEM_DIR)/$*.log xschem/$*.sch </dev/null \
+	  || { cat $(XSCHEM_DIR)/$*.log; echo "xschem failed on $*" >&2; exit 1; }
+	@if grep -qi 'error\|not found' $(XSCHEM_DIR)/$*.log || grep -q 'IS MISSING' $(XSCHEM_DIR)/$*.spice; then \
+	  cat $(XSCHEM_DIR)/$*.log; grep 'IS MISSING' $(XSCHEM_DIR)/$*.spice; \
+	  echo "xschem reported a problem in $*" >&2; exit 1; fi
+	@awk -v cell=$* ' \
+	  tolower($$1) == ".subckt" && $$2 == cell { keep = 1; found++ } \
+	  keep { print } \
+	  keep && tolower($$1) == ".ends" { keep = 0; closed++ } \
+	  END { exit !(found == 1 && closed == 1) }' $(XSCHEM_DIR)/$*.spice > $@ \
+	  || { echo "no complete .subckt $* in $(XSCHEM_DIR)/$*.spice" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(NETLIST_DIR)

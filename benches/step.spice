@@ -1,0 +1,87 @@
+supply step on TSD_N around the trip and the release
+.include netlist/tsd_top.spice
+
+.param rsel_high=0 en_start=0 hot_ic=0 first_edge=16u hold=3u
+
+* the tripped runs start from an operating point with HOT held high, released at t=0. inside
+* the hysteresis band that is the state of a die cooling from above the trip
+.ic v(x1.xcore.hot)={hot_ic*vdd}
+
+* supply step to vdd_alt and back with 1 ns edges, EN and RSEL following the supply
+vdd VDD 0 pwl(0 {vdd} {first_edge} {vdd} {first_edge+1n} {vdd_alt}
++ {first_edge+hold} {vdd_alt} {first_edge+hold+1n} {vdd})
+ven EN_DRV 0 pwl(0 {en_start*vdd} 1u {en_start*vdd} 1.01u {vdd} {first_edge} {vdd}
++ {first_edge+1n} {vdd_alt} {first_edge+hold} {vdd_alt} {first_edge+hold+1n} {vdd})
+ren EN_DRV EN 1k
+vrsel RSEL_DRV 0 pwl(0 {rsel_high*vdd} {first_edge} {rsel_high*vdd} {first_edge+1n} {rsel_high*vdd_alt}
++ {first_edge+hold} {rsel_high*vdd_alt} {first_edge+hold+1n} {rsel_high*vdd})
+rrsel RSEL_DRV RSEL 1k
+
+x1 VDD 0 EN RSEL TSD_N tsd_top
+cload TSD_N 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach r 0 1
+  alterparam rsel_high=$r
+  alterparam en_start=1
+  alterparam hot_ic=0
+  reset
+
+  * trip and release from continued sweeps
+  * rshunt lets Newton cross the jump at the release, where a fresh operating point fails
+  option rshunt=1e12
+  save v(vdd) v(tsd_n)
+  dc temp -40 165 1
+  wrdata step_up_r$r v(vdd) v(tsd_n)
+  let half = v(vdd)[0]/2
+  meas dc step_trip{$r}_c when v(tsd_n)=$&half fall=1
+  let temp_released = step_trip{$r}_c - 10
+  let temp_tripped = step_trip{$r}_c + 10
+  set temp_released = "$&temp_released"
+  set temp_tripped = "$&temp_tripped"
+
+  dc temp 165 -40 -1
+  wrdata step_down_r$r v(vdd) v(tsd_n)
+  let half = v(vdd)[0]/2
+  meas dc step_release{$r}_c when v(tsd_n)=$&half rise=1
+  let temp_band = step_release{$r}_c + 10
+  set temp_band = "$&temp_band"
+
+  * released below the trip, EN raised at 1 us
+  alterparam en_start=0
+  alterparam hot_ic=0
+  alterparam first_edge=16u
+  reset
+  option noinit
+  option temp=$temp_released
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  tran 10n 22u 0 20n
+  let temp_c = v(vdd)*0 + $temp_released
+  wrdata step_released_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+
+  * tripped above the trip
+  alterparam en_start=1
+  alterparam hot_ic=1
+  alterparam first_edge=4u
+  reset
+  option noinit
+  option temp=$temp_tripped
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  tran 10n 10u 0 20n
+  let temp_c = v(vdd)*0 + $temp_tripped
+  wrdata step_tripped_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+
+  * tripped inside the band, 10 C above the release
+  reset
+  option noinit
+  option temp=$temp_band
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  tran 10n 10u 0 20n
+  let temp_c = v(vdd)*0 + $temp_band
+  wrdata step_band_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+end
+.endc
+.end

@@ -1,0 +1,104 @@
+whole-macro temperature sweep, both range settings, up and down
+.include netlist/tsd_top.spice
+
+vdd VDD 0 {vdd}
+ven ENS 0 {vdd}
+ren ENS EN 1k
+vrsel RSELS 0 0
+rrsel RSELS RSEL 1k
+cload TSD_N 0 100f
+x1 VDD 0 EN RSEL TSD_N tsd_top
+
+* start every operating point near the running bias; the post script checks that it got there
+.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.xbias.x1)=1.3 v(x1.xbias.vbn)=0.6
++ v(x1.xbias.vnb)=0.7 v(x1.xbias.s)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+* 1 Tohm from every node keeps the string's nodes out of singular pivots, 3 pA at most
+option rshunt=1e12
+
+* running operating points, each from a plain .op
+foreach t -40 30 85 125 165
+  option temp=$t
+  op
+  wrdata anchor_{$t}.txt v(x1.xbias.e2) v(x1.xcore.va) v(vdd)
+end
+let half = v(vdd)/2
+set supply = "$&v(vdd)"
+set half = "$&half"
+
+foreach setting 0 1
+  if $setting = 1
+    alter vrsel dc = $supply
+  end
+  set up_start = -40
+  set up_stop = 165
+  set down_start = 165
+  set down_stop = -40
+  foreach fine 0 1
+    if $fine = 0
+      set kind = coarse
+      set step = 2.5
+    else
+      set kind = fine
+      set step = 0.2
+    end
+    foreach rising 1 0
+      if $rising = 1
+        set direction = up
+        set start = $up_start
+        set stop = $up_stop
+        set signed_step = $step
+      else
+        set direction = down
+        set start = $down_start
+        set stop = $down_stop
+        set signed_step = -$step
+      end
+
+* a fresh operating point can land off the running bias: retry from the 27 C solution
+      set good = 0
+      foreach attempt 1 2 3 4
+        dc temp $start $stop $signed_step
+        let first = v(x1.xbias.e2)[0] / (3.0403e-4 * ($start + 273.15))
+        if first > 0.95 & first < 1.2
+          set good = 1
+          break
+        end
+        option temp=27
+        op
+      end
+      if $good = 0
+        echo "sweep: no running bias at the start of the $kind $direction sweep"
+        quit 1
+      end
+      wrdata {$kind}_{$direction}_{$setting}.txt v(tsd_n) v(x1.xcore.hot) v(x1.xbias.e2) v(x1.xcore.vb) v(x1.xcore.va) v(vdd)
+
+      if $fine = 0
+        if $rising = 1
+          meas dc trip find v(temp-sweep) when v(tsd_n)=$half fall=1
+          let value = floor(trip) + 3
+          set up_stop_fine = "$&value"
+          let value = floor(trip) + 5
+          set down_start_fine = "$&value"
+        else
+          meas dc release find v(temp-sweep) when v(tsd_n)=$half rise=1
+          let value = floor(release) - 4
+          set up_start_fine = "$&value"
+          let value = floor(release) - 3
+          set down_stop_fine = "$&value"
+        end
+      end
+    end
+* fine sweeps start outside the band, where only one state exists
+    set up_start = $up_start_fine
+    set up_stop = $up_stop_fine
+    set down_start = $down_start_fine
+    set down_stop = $down_stop_fine
+  end
+end
+.endc
+.end

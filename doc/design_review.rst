@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had no part in it and got only
+the requirements and the plan. They worked concrete cases through it and reported the faults
+below, each with the case that shows it. A second review of the plan added case R2-1. The
+status column says what the project's runs show today; a figure names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - DR1
+     - Typical, RSEL low, VB(27 C) of 0.53 V: VB meets VA near 70 C, because the plan took VA as
+       0.70 V at the trip where the card gives 0.42 V for 16 units at 62.5 nA each.
+     - trip rows fail by 55 C
+     - VB(27 C) of 0.32 V with 16 VA units. The string, its tap and the hysteresis width were set
+       from typical sweeps of the whole macro.
+     - rows trip_125, trip_145, hyst_125, hyst_145
+     - met on the schematic (sweep, tt: 124.9 C, 145.1 C, 18.4 C, 16.6 C)
+   * - DR2
+     - Typical, 30 seeds: a 1 + 8 unit pair gives 5.1 % of sigma on dVBE, 9.6 C of trip sigma,
+       because the kit draws 10 % of IS for every npn13G2 instance whatever its Nx.
+     - sigma rows fail by a factor of 5
+     - 16 and 128 repeated units at a 4:1 current ratio and a 16-unit VA array, each unit its own
+       instance.
+     - rows sigma_125, sigma_145
+     - see signoff/pending and the README
+   * - DR3
+     - Fast corners at 165 C: each Q2 unit leaks about 2.2 nA to the substrate, and with 328
+       units the plan lost 30 % of dVBE and released at 165 C.
+     - function and start-up rows fail at 165 C
+     - 128 Q2 units. In this topology the mirror supplies the leakage, so VB rises above PTAT
+       and the macro stays tripped at 165 C. VB over V(E2) is 4 % above its cold value at 145 C
+       and 15 % at 165 C (first typical sweep), more than the plan's 5 % at 145 C. The typical
+       share is absorbed by the tap positions.
+     - rows function, startup_low_ramp, startup_low_en; the sweep's bias check at every point
+     - met on the schematic at the corners run by CI
+   * - DR4
+     - Typical, model agreement: rppd's tc1 of 170 ppm/K makes I2 times R1(27 C) 2 to 2.6 % low
+       at 125 to 145 C, so a model with a constant R1 trips 4 to 5 C late.
+     - model row fails
+     - The model is to take V_R1(T) from the bias core's run and k from a block run.
+     - row model_agreement
+     - not built yet (signoff/pending)
+   * - DR5
+     - Any corner, 10 C below the trip: that point lies inside the hysteresis band, so a
+       transient starts in whichever state its operating point picks.
+     - supply-step row passes or fails by chance
+     - The step bench reaches the released state by raising EN at trip - 10 C, and the tripped
+       state above the trip, and asserts the state and the bias current before the first edge.
+       The tripped state at release + 10 C is stepped as its own figure (glitches_band).
+     - row supply_step; project row supply_step_band
+     - see signoff/pending and the README
+   * - DR6
+     - Slow corner at -40 C with a start-up too weak to pull VPB down: the core stays dead,
+       TSD_N keeps its forced high level, and a current within 2 % of its own final value is met
+       at once.
+     - start-up rows pass a dead core
+     - bias_us is judged against the running operating point, accepted only within 20 % of
+       nf kT/q ln 32. EN is held low for 10 us first.
+     - row bias_startup; planted fault startup_gate_grounded must fail it
+     - met on the schematic; the fault is caught in every signoff run
+   * - DR7
+     - At the trip or the release Newton fails from the previous point, ngspice solves afresh and
+       may land on the zero-current state or the other comparator state.
+     - sweep figures become solver artefacts
+     - The sweep's post script checks V(E2) at every point against the running operating points
+       (within 10 %), that the hysteresis leg and TSD_N agree, and that VB steps by at least 3 %
+       at each transition; a failing point voids the run.
+     - sweep bench
+     - the check fired on real wrong states (see doc/design_notes.rst, "Cascode bias held
+       itself off" and "Operating points that are not the running state")
+   * - DR8
+     - Supply ramp to 3.6 V before the cascode bias exists, or EN low with the bases undefined: a
+       floating collector rises towards VDD, while the card's vce_max is 1.6 V.
+     - device overstress not measured
+     - Cascode gate X1 and the npn bases are pulled to VSS with EN low.
+     - rows npn_collector_startup, npn_collector_step
+     - met on the schematic
+   * - DR9
+     - The plan read rppd's mismatch as 1.5 % for each instance; the kit's spread is
+       1.5 % um / sqrt(WL).
+     - budget misread, no row fails by itself
+     - R1 and the string hold 959 um2 of rppd in 7 um2 units at W = 1 um, a little under the
+       plan's 1000 um2. The ratio of 87 string units to 50 R1 units then has a sigma of about
+       0.1 %, or 0.15 C.
+     - rows sigma_125, sigma_145
+     - as DR2
+   * - DR10
+     - Slow corner at -40 C: 5 pF of mirror gates on VPB charged by 0.8 uA takes about 7 us.
+     - start-up budget met only on paper
+     - Start-up injects until VNB carries current; the core budget is 10 us.
+     - rows bias_startup, startup_ramp, startup_en
+     - met on the schematic
+   * - DR11
+     - The Q2 units run near 8 nA and the sweeps reach 165 C, outside the card's stated VBE of
+       0.65 to 0.96 V and -40 to 125 C.
+     - validity risk, no row fails
+     - A unit Gummel run records the ideality relied on.
+     - bench gummel
+     - recorded below
+   * - R2-1
+     - Typical, RSEL low, die at 115 C, EN tied to VDD, 10 us supply ramp: VB can pass VA before
+       VA has charged, and the hysteresis leg then holds a false shutdown until the die cools
+       below the release.
+     - the chip may never start in a hot ambient
+     - HOT is held low after EN or a supply ramp until CRDY has charged (about 10 us), which
+       keeps the hysteresis leg off while VA and VB settle.
+     - project row startup_in_band: supply ramp at the measured trip - 5 C, EN tied to VDD,
+       TSD_N must read high
+     - see signoff/pending and the README
+
+Unit Gummel run (DR11)
+----------------------
+
+One npn13G2 unit with VCB = 0, typical corner, emitter current from 5 nA to 1 uA, bench gummel
+(``make gummel``, schematic). The ideality is the slope between the two currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - VBE at 5 nA
+     - VBE at 1 uA
+     - ideality
+   * - -40 C
+     - 649.1 mV
+     - 756.9 mV
+     - 1.012
+   * - 27 C
+     - 525.1 mV
+     - 665.3 mV
+     - 1.024
+   * - 125 C
+     - 333.0 mV
+     - 522.1 mV
+     - 1.041
+   * - 165 C
+     - 251.3 mV
+     - 460.7 mV
+     - 1.047
+
+The card states nf = 1.018. The slope stays within 3 % of it up to 165 C, with the rise at low
+current coming from the card's non-ideal base current. Below 0.65 V and above 125 C these are the
+card's extrapolation, not measured silicon.

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -40 100 -40 {}
+L 4 -100 40 100 40 {}
+L 4 -100 -40 -100 40 {}
+L 4 100 -40 100 40 {}
+L 4 -100 -20 -120 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=VDD dir=inout}
+L 4 -100 0 -120 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VSS dir=inout}
+L 4 -100 20 -120 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=EN dir=in}
+L 4 100 -10 120 -10 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=VPB dir=out}
+L 4 100 10 120 10 {}
+B 5 117.5 7.5 122.5 12.5 {name=VPC dir=out}
+T {VDD} -95 -26 0 0 0.2 0.2 {}
+T {VSS} -95 -6 0 0 0.2 0.2 {}
+T {EN} -95 14 0 0 0.2 0.2 {}
+T {VPB} 95 -16 0 1 0.2 0.2 {}
+T {VPC} 95 4 0 1 0.2 0.2 {}
+T {@symname} 0 -65 0 0 0.3 0.3 {hcenter=true}
+T {@name} 100 45 0 1 0.2 0.2 {}

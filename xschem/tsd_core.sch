@@ -1,0 +1,330 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -620 10 -620 30 {lab=ENB}
+N -680 -20 -660 -20 {lab=EN}
+N -620 -70 -620 -50 {lab=VDD}
+N -620 -20 -560 -20 {lab=VDD}
+N -620 30 -620 50 {lab=ENB}
+N -680 80 -660 80 {lab=EN}
+N -620 110 -620 130 {lab=VSS}
+N -620 80 -560 80 {lab=VSS}
+N -620 330 -620 350 {lab=RSELB}
+N -680 300 -660 300 {lab=RSEL}
+N -620 250 -620 270 {lab=VDD}
+N -620 300 -560 300 {lab=VDD}
+N -620 350 -620 370 {lab=RSELB}
+N -680 400 -660 400 {lab=RSEL}
+N -620 430 -620 450 {lab=VSS}
+N -620 400 -560 400 {lab=VSS}
+N -260 -270 -260 -250 {lab=DS}
+N -320 -300 -300 -300 {lab=VPB}
+N -260 -350 -260 -330 {lab=VDD}
+N -260 -300 -200 -300 {lab=VDD}
+N -260 -170 -260 -150 {lab=VB}
+N -320 -200 -300 -200 {lab=VPC}
+N -260 -250 -260 -230 {lab=DS}
+N -260 -200 -200 -200 {lab=VDD}
+N 100 -270 100 -250 {lab=DH}
+N 40 -300 60 -300 {lab=VPB}
+N 100 -350 100 -330 {lab=VDD}
+N 100 -300 160 -300 {lab=VDD}
+N 100 -170 100 -150 {lab=CH}
+N 40 -200 60 -200 {lab=VPC}
+N 100 -250 100 -230 {lab=DH}
+N 100 -200 160 -200 {lab=VDD}
+N 100 -70 100 -50 {lab=T1}
+N 40 -100 60 -100 {lab=TSD_N}
+N 100 -150 100 -130 {lab=CH}
+N 100 -100 160 -100 {lab=VDD}
+N 460 -70 460 -50 {lab=VSS}
+N 400 -100 420 -100 {lab=HOT}
+N 460 -150 460 -130 {lab=CH}
+N 460 -100 520 -100 {lab=VDD}
+N 820 -270 820 -250 {lab=DD}
+N 760 -300 780 -300 {lab=VPB}
+N 820 -350 820 -330 {lab=VDD}
+N 820 -300 880 -300 {lab=VDD}
+N 820 -170 820 -150 {lab=VA}
+N 760 -200 780 -200 {lab=VPC}
+N 820 -250 820 -230 {lab=DD}
+N 820 -200 880 -200 {lab=VDD}
+N 820 -150 820 -130 {lab=VA}
+N 760 -100 780 -100 {lab=VA}
+N 820 -70 820 -50 {lab=VSS}
+N 820 -100 880 -100 {lab=VSS}
+N 1160 -350 1160 -330 {lab=VB,RSN[86:74],T1,RSN[72:1]}
+N 1160 -270 1160 -250 {lab=RSN[86:74],T1,RSN[72:1],VSS}
+N 1180 -70 1180 -50 {lab=VB}
+N 1120 -20 1140 -20 {lab=RSELB}
+N 1180 10 1180 30 {lab=INP}
+N 1180 -20 1240 -20 {lab=VSS}
+N 1540 10 1540 30 {lab=VB}
+N 1480 -20 1500 -20 {lab=RSEL}
+N 1540 -70 1540 -50 {lab=INP}
+N 1540 -20 1600 -20 {lab=VDD}
+N 1180 80 1180 100 {lab=T1}
+N 1120 130 1140 130 {lab=RSEL}
+N 1180 160 1180 180 {lab=INP}
+N 1180 130 1240 130 {lab=VSS}
+N 1540 160 1540 180 {lab=T1}
+N 1480 130 1500 130 {lab=RSELB}
+N 1540 80 1540 100 {lab=INP}
+N 1540 130 1600 130 {lab=VDD}
+N 1960 -370 1960 -350 {lab=INP}
+N 1960 -290 1960 -270 {lab=VSS}
+N 2200 -370 2200 -350 {lab=VA}
+N 2200 -290 2200 -270 {lab=VSS}
+N 1940 -60 1960 -60 {lab=VDD}
+N 1940 -40 1960 -40 {lab=VSS}
+N 1940 -20 1960 -20 {lab=EN}
+N 1940 0 1960 0 {lab=INP}
+N 1940 20 1960 20 {lab=VA}
+N 1940 40 1960 40 {lab=VPB}
+N 1940 60 1960 60 {lab=VPC}
+N 2200 0 2220 0 {lab=HOT}
+N -260 290 -260 310 {lab=RDY}
+N -320 260 -300 260 {lab=VPB}
+N -260 210 -260 230 {lab=VDD}
+N -260 260 -200 260 {lab=VDD}
+N -260 310 -260 330 {lab=RDY}
+N -320 360 -300 360 {lab=ENB}
+N -260 390 -260 410 {lab=VSS}
+N -260 360 -200 360 {lab=VSS}
+N 0 260 0 280 {lab=RDY}
+N 0 340 0 360 {lab=VSS}
+N 300 290 300 310 {lab=HOLD}
+N 240 260 260 260 {lab=RDY}
+N 300 210 300 230 {lab=VDD}
+N 300 260 360 260 {lab=VDD}
+N 300 310 300 330 {lab=HOLD}
+N 240 360 260 360 {lab=RDY}
+N 300 390 300 410 {lab=VSS}
+N 300 360 360 360 {lab=VSS}
+N 660 310 660 330 {lab=HOT}
+N 600 360 620 360 {lab=HOLD}
+N 660 390 660 410 {lab=VSS}
+N 660 360 720 360 {lab=VSS}
+N 1180 410 1180 430 {lab=TSD_N}
+N 1120 380 1140 380 {lab=HOT}
+N 1180 330 1180 350 {lab=VDD}
+N 1180 380 1240 380 {lab=VDD}
+N 1180 430 1180 450 {lab=TSD_N}
+N 1120 480 1140 480 {lab=HOT}
+N 1180 510 1180 530 {lab=VSS}
+N 1180 480 1240 480 {lab=VSS}
+N 1600 320 1600 340 {lab=VB}
+N 1600 400 1600 420 {lab=VSS}
+N 1840 320 1840 340 {lab=T1}
+N 1840 400 1840 420 {lab=VSS}
+N 2080 320 2080 340 {lab=INP}
+N 2080 400 2080 420 {lab=VSS}
+N 2320 320 2320 340 {lab=VA}
+N 2320 400 2320 420 {lab=VSS}
+N 1600 470 1600 490 {lab=HOT}
+N 1600 550 1600 570 {lab=VSS}
+N 1840 470 1840 490 {lab=VPB}
+N 1840 550 1840 570 {lab=VDD}
+N 2080 470 2080 490 {lab=VPC}
+N 2080 550 2080 570 {lab=VDD}
+T {ports} -720 -460 0 0 0.4 0.4 {}
+C {iopin.sym} -640 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -640 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -640 -340 0 0 {name=p3 lab=EN}
+C {ipin.sym} -640 -310 0 0 {name=p4 lab=RSEL}
+C {ipin.sym} -640 -280 0 0 {name=p5 lab=VPB}
+C {ipin.sym} -640 -250 0 0 {name=p6 lab=VPC}
+C {opin.sym} -640 -220 0 0 {name=p7 lab=TSD_N}
+T {enable inverter} -720 -130 0 0 0.4 0.4 {}
+T {logic sizes} -720 -95 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -640 -20 0 0 {name=MEPI l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 30 0 1 {name=l1 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -680 -20 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -620 -70 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -560 -20 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -640 80 0 0 {name=MENI l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 80 0 0 {name=l5 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -620 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -560 80 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {range inverter} -720 190 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -640 300 0 0 {name=MRPI l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 350 0 1 {name=l8 sig_type=std_logic lab=RSELB}
+C {lab_pin.sym} -680 300 0 0 {name=l9 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} -620 250 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -560 300 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -640 400 0 0 {name=MRNI l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 400 0 0 {name=l12 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} -620 450 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -560 400 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {sense leg, 2 units} -360 -460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 -300 0 0 {name=MPS[1:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 -250 0 1 {name=l15 sig_type=std_logic lab=DS}
+C {lab_pin.sym} -320 -300 0 0 {name=l16 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} -260 -350 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 -200 0 0 {name=MPSC[1:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 -150 0 1 {name=l19 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -320 -200 0 0 {name=l20 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} -200 -200 0 1 {name=l21 sig_type=std_logic lab=VDD}
+T {hysteresis leg} 0 -460 0 0 0.4 0.4 {}
+C {param.sym} 0 -400 0 0 {name=s1 value="w_hysteresis=3.15u"}
+T {sets k, about 11 % of the sense current} 0 -390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -300 0 0 {name=MPH l=10u w=\{w_hysteresis\} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -250 0 1 {name=l22 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 40 -300 0 0 {name=l23 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 100 -350 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 -300 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -200 0 0 {name=MPHC l=2u w=\{w_hysteresis\} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -150 0 1 {name=l26 sig_type=std_logic lab=CH}
+C {lab_pin.sym} 40 -200 0 0 {name=l27 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 160 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -100 0 0 {name=MPHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -50 0 1 {name=l29 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 40 -100 0 0 {name=l30 sig_type=std_logic lab=TSD_N}
+C {lab_pin.sym} 160 -100 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -100 0 0 {name=MPHD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -50 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -100 0 0 {name=l33 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 460 -150 0 1 {name=l34 sig_type=std_logic lab=CH}
+C {lab_pin.sym} 520 -100 0 1 {name=l35 sig_type=std_logic lab=VDD}
+T {into t1 while hot, else to vss. fed in at t1,
+it lifts the 145 c tap by 1/0.88 of its share at vb} 0 -40 0 0 0.25 0.25 {}
+T {diode leg, 1 unit} 720 -460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MPD l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -250 0 1 {name=l36 sig_type=std_logic lab=DD}
+C {lab_pin.sym} 760 -300 0 0 {name=l37 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 820 -350 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPDC l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -150 0 1 {name=l40 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 760 -200 0 0 {name=l41 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 880 -200 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/npn13G2.sym} 800 -100 0 0 {name=QA[15:0] model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 760 -100 0 0 {name=l43 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 820 -50 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 -100 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {16 units, as q1} 720 -40 0 0 0.25 0.25 {}
+T {ptat string} 1080 -460 0 0 0.4 0.4 {}
+T {87 units, t1 73 units above vss.
+node rsn[k] is k units above vss} 1080 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=RS[86:0] w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1 value=1.88k}
+C {lab_pin.sym} 1160 -350 0 1 {name=l46 sig_type=std_logic lab=VB,RSN[86:74],T1,RSN[72:1]}
+C {lab_pin.sym} 1160 -250 0 1 {name=l47 sig_type=std_logic lab=RSN[86:74],T1,RSN[72:1],VSS}
+T {range select} 1080 -160 0 0 0.4 0.4 {}
+T {rsel low passes vb, high passes t1. no dc current
+flows, so small gates add no error} 1080 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -20 0 0 {name=MT0N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -70 0 1 {name=l48 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1120 -20 0 0 {name=l49 sig_type=std_logic lab=RSELB}
+C {lab_pin.sym} 1180 30 0 1 {name=l50 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1240 -20 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -20 0 0 {name=MT0P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 30 0 1 {name=l52 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1480 -20 0 0 {name=l53 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} 1540 -70 0 1 {name=l54 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1600 -20 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 130 0 0 {name=MT1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 80 0 1 {name=l56 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1120 130 0 0 {name=l57 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} 1180 180 0 1 {name=l58 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1240 130 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 130 0 0 {name=MT1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 180 0 1 {name=l60 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1480 130 0 0 {name=l61 sig_type=std_logic lab=RSELB}
+C {lab_pin.sym} 1540 80 0 1 {name=l62 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1600 130 0 1 {name=l63 sig_type=std_logic lab=VDD}
+T {input filters} 1880 -460 0 0 0.4 0.4 {}
+T {sizes still being tuned} 1880 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 -320 0 0 {name=CINP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1960 -370 0 1 {name=l64 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1960 -270 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2200 -320 0 0 {name=CVA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -370 0 1 {name=l66 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 2200 -270 0 1 {name=l67 sig_type=std_logic lab=VSS}
+T {comparator} 1880 -160 0 0 0.4 0.4 {}
+C {tsd_comp.sym} 2080 0 0 0 {name=XCOMP}
+C {lab_pin.sym} 1940 -60 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1940 -40 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 -20 0 0 {name=l70 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1940 0 0 0 {name=l71 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1940 20 0 0 {name=l72 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 1940 40 0 0 {name=l73 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1940 60 0 0 {name=l74 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 2220 0 0 1 {name=l75 sig_type=std_logic lab=HOT}
+T {power-up hold} -360 110 0 0 0.4 0.4 {}
+T {hot is held low until rdy charges after en or a supply ramp.
+mrdp carries about 50 na, so hot is held for about 10 us,
+past the settling of the start-up overshoot on vb} -360 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 260 0 0 {name=MRDP l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 310 0 1 {name=l76 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} -320 260 0 0 {name=l77 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} -260 210 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 260 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 360 0 0 {name=MRDR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 360 0 0 {name=l80 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -260 410 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 360 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 310 0 0 {name=CRDY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 260 0 1 {name=l83 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 0 360 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 260 0 0 {name=MHP l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 310 0 1 {name=l85 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 240 260 0 0 {name=l86 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 300 210 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 260 0 1 {name=l88 sig_type=std_logic lab=VDD}
+T {mhp is weak: rdy crosses the
+threshold slowly, so this limits
+the shoot-through to about 0.5 ua} 440 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 360 0 0 {name=MHN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 360 0 0 {name=l89 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 300 410 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 360 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 360 0 0 {name=MHOLD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 310 0 1 {name=l92 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 600 360 0 0 {name=l93 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 660 410 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 360 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {output} 1080 260 0 0 0.4 0.4 {}
+T {drives the 100 ff on tsd_n} 1080 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 380 0 0 {name=MOP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 430 0 1 {name=l96 sig_type=std_logic lab=TSD_N}
+C {lab_pin.sym} 1120 380 0 0 {name=l97 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 1180 330 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 380 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 480 0 0 {name=MON l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 480 0 0 {name=l100 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 1180 530 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 480 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {wiring} 1520 260 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 370 0 0 {name=CW_VB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 320 0 1 {name=l103 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1600 420 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {wire estimate} 1505 364 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 370 0 0 {name=CW_T1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1840 320 0 1 {name=l105 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1840 420 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {wire estimate} 1745 364 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 370 0 0 {name=CW_INP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2080 320 0 1 {name=l107 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 2080 420 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {wire estimate} 1985 364 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2320 370 0 0 {name=CW_VA model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2320 320 0 1 {name=l109 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 2320 420 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {wire estimate} 2225 364 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 520 0 0 {name=CW_HOT model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 470 0 1 {name=l111 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 1600 570 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {wire estimate} 1505 514 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 520 0 0 {name=CW_VPB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1840 470 0 1 {name=l113 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1840 570 0 1 {name=l114 sig_type=std_logic lab=VDD}
+T {wire estimate} 1745 514 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 520 0 0 {name=CW_VPC model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2080 470 0 1 {name=l115 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 2080 570 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {wire estimate} 1985 514 0 0 0.2 0.2 {}

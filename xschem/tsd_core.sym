@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -70 100 -70 {}
+L 4 -100 70 100 70 {}
+L 4 -100 -70 -100 70 {}
+L 4 100 -70 100 70 {}
+L 4 -100 -50 -120 -50 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=VDD dir=inout}
+L 4 -100 -30 -120 -30 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=VSS dir=inout}
+L 4 -100 -10 -120 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=EN dir=in}
+L 4 -100 10 -120 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=RSEL dir=in}
+L 4 -100 30 -120 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VPB dir=in}
+L 4 -100 50 -120 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=VPC dir=in}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=TSD_N dir=out}
+T {VDD} -95 -56 0 0 0.2 0.2 {}
+T {VSS} -95 -36 0 0 0.2 0.2 {}
+T {EN} -95 -16 0 0 0.2 0.2 {}
+T {RSEL} -95 4 0 0 0.2 0.2 {}
+T {VPB} -95 24 0 0 0.2 0.2 {}
+T {VPC} -95 44 0 0 0.2 0.2 {}
+T {TSD_N} 95 -6 0 1 0.2 0.2 {}
+T {@symname} 0 -95 0 0 0.3 0.3 {hcenter=true}
+T {@name} 100 75 0 1 0.2 0.2 {}
