@@ -1,7 +1,7 @@
 supply step on TSD_N around the trip and the release
 .include netlist/tsd_top.spice
 
-.param rsel_high=0 en_start=0 hot_ic=0 first_edge=16u hold=3u
+.param rsel_high=0 en_start=0 hot_ic=0 first_edge=26u hold=3u
 
 * the tripped runs start from an operating point with HOT held high, released at t=0. inside
 * the hysteresis band that is the state of a die cooling from above the trip
@@ -50,17 +50,17 @@ foreach r 0 1
   let temp_band = step_release{$r}_c + 10
   set temp_band = "$&temp_band"
 
-  * released below the trip, EN raised at 1 us
+  * released below the trip, EN raised at 1 us; the power-up hold lasts up to about 17 us
   alterparam en_start=0
   alterparam hot_ic=0
-  alterparam first_edge=16u
+  alterparam first_edge=26u
   reset
   option noinit
   option temp=$temp_released
-  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
-  tran 10n 22u 0 20n
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
+  tran 10n 32u 0 20n
   let temp_c = v(vdd)*0 + $temp_released
-  wrdata step_released_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  wrdata step_released_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
 
   * tripped above the trip
   alterparam en_start=1
@@ -69,19 +69,19 @@ foreach r 0 1
   reset
   option noinit
   option temp=$temp_tripped
-  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
   tran 10n 10u 0 20n
   let temp_c = v(vdd)*0 + $temp_tripped
-  wrdata step_tripped_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  wrdata step_tripped_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
 
   * tripped inside the band, 10 C above the release
   reset
   option noinit
   option temp=$temp_band
-  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  save v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
   tran 10n 10u 0 20n
   let temp_c = v(vdd)*0 + $temp_band
-  wrdata step_band_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)
+  wrdata step_band_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.xbias.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
 end
 .endc
 .end

@@ -117,29 +117,33 @@ def measure(waves):
     en_margin = rail_margin(tsd_n, vdd, en_level, "EN")
     en_settled = settle_time(time, en_margin, rise, end, "TSD_N after EN")
 
-    # the end of the run is taken as the running point only near nf kT/q ln(32)
+    collector = max(waves["vbn"].max(), (waves["c2"] - e2).max(), waves["va"].max())
+    figures = {
+        "ramp_us": (ramp_settled - ramp_end) * 1e6,
+        "en_us": (en_settled - rise) * 1e6,
+        "ramp_level": ramp_level,
+        "en_level": en_level,
+        "vce_max": collector,
+    }
+
+    # the end of the run is taken as the running point only near nf kT/q ln(32); a core that
+    # never gets there leaves bias_us out, while TSD_N still shows what the macro did
     temp = waves["temp"]
     if np.ptp(temp) > 1e-6:
         raise StateError("temperature column is not constant")
     expected = IDEALITY * THERMAL_VOLTAGE_PER_K * (temp[-1] + 273.15) * math.log(DENSITY_RATIO)
     running = e2[-1]
-    if abs(running / expected - 1) > CORE_RANGE:
-        raise StateError(f"core not running: V(E2) ends at {running * 1e3:.2f} mV, "
-                         f"{expected * 1e3:.2f} mV expected")
-    core_margin = CORE_BAND * running - np.abs(e2 - running)
-    bias_ramp = settle_time(time, core_margin, ramp_end, ramp_stop, "core after the ramp") - ramp_end
-    bias_en = settle_time(time, core_margin, rise, end, "core after EN") - rise
-
-    collector = max(waves["vbn"].max(), (waves["c2"] - e2).max(), waves["va"].max())
-
-    return {
-        "ramp_us": (ramp_settled - ramp_end) * 1e6,
-        "en_us": (en_settled - rise) * 1e6,
-        "ramp_level": ramp_level,
-        "en_level": en_level,
-        "bias_us": max(bias_ramp, bias_en) * 1e6,
-        "vce_max": collector,
-    }
+    try:
+        if abs(running / expected - 1) > CORE_RANGE:
+            raise StateError(f"core not running: V(E2) ends at {running * 1e3:.2f} mV, "
+                             f"{expected * 1e3:.2f} mV expected")
+        core_margin = CORE_BAND * running - np.abs(e2 - running)
+        bias_ramp = settle_time(time, core_margin, ramp_end, ramp_stop, "core after the ramp") - ramp_end
+        bias_en = settle_time(time, core_margin, rise, end, "core after EN") - rise
+    except StateError as error:
+        return figures, [f"no bias_us: {error}"]
+    figures["bias_us"] = max(bias_ramp, bias_en) * 1e6
+    return figures, []
 
 
 def load(path):
@@ -164,7 +168,7 @@ def main(argv=None):
         return 2
 
     try:
-        figures = measure(load(path))
+        figures, problems = measure(load(path))
     except (WaveError, StateError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -172,6 +176,8 @@ def main(argv=None):
     # 1 ns and 0.1 mV of resolution, so that solver noise never prints as a negative level
     for name, value in figures.items():
         print(f"{name} = {round(value, 3 if name.endswith('_us') else 4) + 0.0:g}")
+    for problem in problems:
+        print(f"startup: {problem}", file=sys.stderr)
     return 0
 
 

@@ -33,7 +33,8 @@ TEMP = "temp-sweep"
 TIME, CASE_TEMP = "time", "temp_c"
 SUPPLY, OUT, COMPARATOR, LEG = "v(vdd)", "v(tsd_n)", "v(x1.xcore.hot)", "v(x1.xcore.dh)"
 R1, Q1, C2, VA = "v(x1.xbias.e2)", "v(x1.xbias.vbn)", "v(x1.xbias.c2)", "v(x1.xcore.va)"
-RUN_COLUMNS = (TIME, CASE_TEMP, SUPPLY, OUT, COMPARATOR, LEG, R1, Q1, C2, VA)
+HOLD = "v(x1.xcore.hold)"
+RUN_COLUMNS = (TIME, CASE_TEMP, SUPPLY, OUT, COMPARATOR, LEG, R1, Q1, C2, VA, HOLD)
 
 
 class StateError(Exception):
@@ -115,6 +116,8 @@ def check_state(columns, tripped):
         supply = columns[SUPPLY][index]
         out = columns[OUT][index] / supply
         comparator = columns[COMPARATOR][index] / supply
+        if columns[HOLD][index] / supply > RAIL_LOW:
+            raise StateError(f"power-up hold still on at {celsius:.1f} C before the first edge")
         if abs(columns[R1][index] / expected - 1) > CURRENT_TOLERANCE:
             raise StateError(f"bias core is not running at {celsius:.1f} C: "
                              f"V(E2) = {columns[R1][index]:.4f} V, expected {expected:.4f} V")

@@ -149,29 +149,32 @@ def test_highest_collector_voltage(tmp_path, capsys, q2, va, expected):
 
 
 @pytest.mark.parametrize("share", [0.0, 0.7, 1.3])
-def test_core_settled_off_its_running_point_gives_nothing(tmp_path, capsys, share):
+def test_core_settled_off_its_running_point_gives_no_bias_time(tmp_path, capsys, share):
     stuck = share * running_e2(27.0)
     e2 = steps(0.0, (8.0, stuck), (EN_FALL, 0.0), (EN_RISE + 1, stuck))
-    status, _, out = run(tmp_path, capsys, e2=e2)
-    assert status != 0
-    assert out == ""
+    status, figures, _ = run(tmp_path, capsys, e2=e2)
+    assert status == 0
+    assert "bias_us" not in figures
+    assert figures["ramp_level"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("share", [0.0, 0.5])
-def test_core_off_at_the_end_gives_nothing(tmp_path, capsys, share):
+def test_core_off_at_the_end_gives_no_bias_time(tmp_path, capsys, share):
     running = running_e2(27.0)
     e2 = steps(0.0, (8.0, running), (EN_FALL, 0.0), (EN_RISE + 1, share * running))
-    status, _, out = run(tmp_path, capsys, e2=e2)
-    assert status != 0
-    assert out == ""
+    status, figures, _ = run(tmp_path, capsys, e2=e2)
+    assert status == 0
+    assert "bias_us" not in figures
+    assert figures["ramp_level"] == pytest.approx(1.0)
 
 
-def test_core_dead_after_the_ramp_gives_nothing(tmp_path, capsys):
+def test_core_dead_after_the_ramp_gives_no_bias_time(tmp_path, capsys):
     running = running_e2(27.0)
     e2 = steps(0.0, (8.0, running), (12.0, 0.0), (EN_FALL, 0.0), (EN_RISE + 1, running))
-    status, _, out = run(tmp_path, capsys, e2=e2)
-    assert status != 0
-    assert out == ""
+    status, figures, _ = run(tmp_path, capsys, e2=e2)
+    assert status == 0
+    assert "bias_us" not in figures
+    assert figures["ramp_level"] == pytest.approx(1.0)
 
 
 def test_output_between_rails_gives_nothing(tmp_path, capsys):
@@ -196,7 +199,7 @@ def test_run_cut_short_gives_nothing(tmp_path, capsys):
 def test_coarse_case_reads(capsys):
     assert startup.main([str(CASES / "startup_coarse.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(figures) == ["ramp_us", "en_us", "ramp_level", "en_level", "bias_us", "vce_max"]
+    assert sorted(figures) == ["bias_us", "en_level", "en_us", "ramp_level", "ramp_us", "vce_max"]
     assert float(figures["en_us"]) == pytest.approx(2.509, abs=0.002)
 
 

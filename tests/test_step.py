@@ -32,7 +32,7 @@ def write_sweep(path, setting, rising):
 
 
 def run_columns(celsius, tripped, first_edge=FIRST_EDGE, stop=STOP, other=OTHER, glitch=None,
-                bias=1.0, headroom=0.4, collectors=(0.50, 0.55, 0.45)):
+                bias=1.0, headroom=0.4, collectors=(0.50, 0.55, 0.45), hold=0.0):
     times = sorted({round(index * 20e-9, 12) for index in range(int(stop / 20e-9) + 1)}
                    | {first_edge + 1e-9, first_edge + HOLD + 1e-9})
     q1, c2, va = collectors
@@ -43,7 +43,7 @@ def run_columns(celsius, tripped, first_edge=FIRST_EDGE, stop=STOP, other=OTHER,
         if glitch and glitch[0] <= t <= glitch[1]:
             out = supply - out
         values = (t, celsius, supply, out, supply - out, supply - headroom,
-                  step.ideal_dvbe(celsius) * bias, q1, c2, va)
+                  step.ideal_dvbe(celsius) * bias, q1, c2, va, hold * supply)
         for name, value in zip(step.RUN_COLUMNS, values):
             columns[name].append(value)
     return columns
@@ -160,6 +160,12 @@ def test_dead_hysteresis_leg():
     with pytest.raises(step.StateError, match="hysteresis leg"):
         step.check_state(run_columns(133.5, True, headroom=0.05), tripped=True)
     step.check_state(run_columns(113.5, False, headroom=0.05), tripped=False)
+
+
+def test_released_state_needs_the_hold_off():
+    with pytest.raises(step.StateError, match="hold still on"):
+        step.check_state(run_columns(113.5, False, hold=1.0), tripped=False)
+    step.check_state(run_columns(113.5, False, hold=0.02), tripped=False)
 
 
 def test_supply_step_size():
