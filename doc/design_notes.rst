@@ -59,10 +59,13 @@ Cause
    was still 4 mV above VA, and the hysteresis leg then latched the trip.
 
 Fix
-   MRDP charges CRDY with about 50 nA instead of 250 nA. HOT is now held for 12.5 us after EN at
-   typical and trip - 10 C, 9.4 us at the fast corner and 16 us at the slow one, and TSD_N
-   stayed high in each case. At 165 C the hold ends after 6.7 to 10.9 us, so TSD_N is still
-   valid well inside 20 us.
+   MRDP charges CRDY with about 50 nA instead of 250 nA, and the hold inverter's PMOS is made
+   weak (0.5/40 um) so that CRDY's slow crossing of its threshold costs little current. In
+   transients of the whole macro with EN raised at 1 us, HOT was held for 9.8 us at typical and
+   113 C, 7.3 us at the fast corner and 112 C, and 13.0 us at the slow corner and 116 C, and
+   TSD_N stayed high in each case. At 165 C the hold lasts 5.2 to 8.8 us, so TSD_N still falls
+   well inside 20 us. The step bench now starts its first supply edge at 26 us and checks that
+   the hold is off before it.
 
 Operating points that are not the running state
 -----------------------------------------------

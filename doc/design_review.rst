@@ -64,9 +64,11 @@ status column says what the project's runs show today; a figure names the run th
        at once.
      - start-up rows pass a dead core
      - bias_us is judged against the running operating point, accepted only within 20 % of
-       nf kT/q ln 32. EN is held low for 10 us first.
-     - row bias_startup; planted fault startup_gate_grounded must fail it
-     - met on the schematic; the fault is caught in every signoff run
+       nf kT/q ln 32, so a dead core gives no bias_us. EN is held low for 10 us first.
+     - row bias_startup; planted fault startup_cut (patch startup_gate_grounded: the injector's
+       gate on VSS)
+     - met on the schematic; with the fault every run leaves bias_us out and the fault is
+       caught in each signoff run
    * - DR7
      - At the trip or the release Newton fails from the previous point, ngspice solves afresh and
        may land on the zero-current state or the other comparator state.
@@ -75,8 +77,12 @@ status column says what the project's runs show today; a figure names the run th
        (within 10 %), that the hysteresis leg and TSD_N agree, and that VB steps by at least 3 %
        at each transition; a failing point voids the run.
      - sweep bench
-     - the check fired on real wrong states (see doc/design_notes.rst, "Cascode bias held
-       itself off" and "Operating points that are not the running state")
+     - The check fired on two real wrong states during bring-up (doc/design_notes.rst, "Cascode
+       bias held itself off" and "Operating points that are not the running state"). On a copy
+       with the start-up cut (fault startup_gate_grounded) the tt sweep, with and without the
+       deck's node sets, found the running state at every point and the check did not fire: the
+       DC solution does not need the start-up. The start-up itself is covered by the transient
+       rows (DR6).
    * - DR8
      - Supply ramp to 3.6 V before the cascode bias exists, or EN low with the bases undefined: a
        floating collector rises towards VDD, while the card's vce_max is 1.6 V.
@@ -112,10 +118,12 @@ status column says what the project's runs show today; a figure names the run th
        below the release.
      - the chip may never start in a hot ambient
      - HOT is held low after EN or a supply ramp until CRDY has charged (about 10 us), which
-       keeps the hysteresis leg off while VA and VB settle.
+       keeps the hysteresis leg off while VA and VB settle. On a scratch copy with the hold
+       disabled (the gate of MHOLD on VSS), bench startup_band at tt ramped at 119.5 C and
+       TSD_N latched low (band_level 4e-8); the product gives 1.
      - project row startup_in_band: supply ramp at the measured trip - 5 C, EN tied to VDD,
        TSD_N must read high
-     - see signoff/pending and the README
+     - met on the schematic at every corner
 
 Unit Gummel run (DR11)
 ----------------------

@@ -119,3 +119,18 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["trip0_c"]) == pytest.approx(125.1, abs=0.1)
     assert printed["function_ok"] == "1"
+
+
+@pytest.mark.parametrize("offsets", [(0.001, 0.003), (0.003, 0.001)])
+def test_operating_point_difference_takes_the_worst(tmp_path, offsets):
+    make_run(tmp_path)
+    for setting, offset in zip((0, 1), offsets):
+        path = tmp_path / f"coarse_up_{setting}.txt"
+        lines = path.read_text().splitlines()
+        for number, line in enumerate(lines[1:], start=1):
+            words = line.split()
+            if float(words[0]) == 30.0:
+                words[3] = repr(float(words[3]) + offset)
+                lines[number] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    assert sweep.figures(tmp_path)["dc_op_mv"] == pytest.approx(3.0, rel=1e-3)

@@ -173,7 +173,7 @@ T {mn1 holds c2 near vbe1, mn2 cascodes q2.
 current density of mn2} 280 -140 0 0 0.25 0.25 {}
 T {q1 at 4 ua, q2 at 1 ua in 8x the area, about
 8 na a unit. 16 units in q1 average the
-unit-to-unit is spread.} 280 -40 0 0 0.25 0.25 {}
+kit's 10 % spread of is per instance} 280 -40 0 0 0.25 0.25 {}
 T {selft=0: self-heating stalls the solver
 and is negligible at these currents} 280 30 0 0 0.25 0.25 {}
 T {50 units from e2 to vss, about 94 kohm,

@@ -171,7 +171,7 @@ C {lab_pin.sym} -320 -200 0 0 {name=l20 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} -200 -200 0 1 {name=l21 sig_type=std_logic lab=VDD}
 T {hysteresis leg} 0 -460 0 0 0.4 0.4 {}
 C {param.sym} 0 -400 0 0 {name=s1 value="w_hysteresis=3.15u"}
-T {sets k, about 11 % of the sense current} 0 -390 0 0 0.25 0.25 {}
+T {w 3.15u against 2 x 10u: k about 16 % of the sense current} 0 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -300 0 0 {name=MPH l=10u w=\{w_hysteresis\} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -250 0 1 {name=l22 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 40 -300 0 0 {name=l23 sig_type=std_logic lab=VPB}
@@ -209,8 +209,8 @@ C {lab_pin.sym} 820 -50 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -100 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {16 units, as q1} 720 -40 0 0 0.25 0.25 {}
 T {ptat string} 1080 -460 0 0 0.4 0.4 {}
-T {87 units, t1 73 units above vss.
-node rsn[k] is k units above vss} 1080 -420 0 0 0.25 0.25 {}
+T {87 units, t1 73 units above vss, both set
+from the typical sweep. node rsn[k] is k units above vss} 1080 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=RS[86:0] w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1 value=1.88k}
 C {lab_pin.sym} 1160 -350 0 1 {name=l46 sig_type=std_logic lab=VB,RSN[86:74],T1,RSN[72:1]}
 C {lab_pin.sym} 1160 -250 0 1 {name=l47 sig_type=std_logic lab=RSN[86:74],T1,RSN[72:1],VSS}
@@ -238,7 +238,8 @@ C {lab_pin.sym} 1480 130 0 0 {name=l61 sig_type=std_logic lab=RSELB}
 C {lab_pin.sym} 1540 80 0 1 {name=l62 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1600 130 0 1 {name=l63 sig_type=std_logic lab=VDD}
 T {input filters} 1880 -460 0 0 0.4 0.4 {}
-T {sizes still being tuned} 1880 -420 0 0 0.25 0.25 {}
+T {time constants within 2x of each other:
+about 80 ns at inp, 65 ns at va} 1880 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1960 -320 0 0 {name=CINP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1960 -370 0 1 {name=l64 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1960 -270 0 1 {name=l65 sig_type=std_logic lab=VSS}

@@ -35,7 +35,33 @@ high, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads hig
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/tsd.toml` on the schematic
+netlists (no layout is drawn yet), at the five corners of the locked limits: tt (3.3 V), slow
+(ss, 2.7 V), fast (ff, 3.6 V), fast_lowv (ff, 2.7 V) and slow_highv (ss, 3.6 V). The typical
+column is the tt run; the start-up rows run at -40, 27 and 165 C at every corner, and their
+typical column lists those three.
+
+| figure | limit | typical | all corners |
+|---|---|---|---|
+| rising trip, RSEL low | 117 to 133 C | 124.9 C | 123.3 to 127.3 C |
+| rising trip, RSEL high | 137 to 153 C | 145.1 C | 144.3 to 146.7 C |
+| hysteresis, RSEL low | 10 to 25 C | 18.4 C | 18.0 to 18.4 C |
+| hysteresis, RSEL high | 10 to 25 C | 16.6 C | 15.8 to 17.2 C |
+| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.55 C / 1.07 C | typical only |
+| trips and releases rail to rail, both settings, both directions | yes | yes | yes |
+| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 |
+| supply current, 27 C, 3.3 V | 20 uA at most | 12.6 uA | typical only |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 1.1 us | 4.5 us at most |
+| TSD_N valid after EN rises | 20 us at most | 0, 0, 7.0 us | 9.1 us at most |
+| bias core within 2 % after ramp or EN | 20 us at most | 2.2, 2.1, 0.4 us | 5.2 us at most |
+| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.6 to -13.0 dB |
+| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.88 V | 0.90 V at most |
+| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high |
+
+The specification asks for the trip rows on the extracted core and for the model's agreement
+with the transistors; neither the layout nor the model exists yet, and both stand in
+`signoff/pending`, which `make test` prints. The current verdict of the run is SIGNOFF OPEN, so
+nothing is signed off yet.
 
 ## Use
 
