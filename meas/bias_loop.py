@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from meas.wrdata import WaveError, read
+
 CELL = "tsd_bias"
 OPEN_CELL = "tsd_bias_open"
 UNITS = re.compile(r"^xmp1(?:[_\[].*)?$", re.IGNORECASE)
@@ -136,24 +138,10 @@ def simulate(folder, name, text):
 
 
 def read_columns(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path.name}: no such file")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise LoopError(f"{path.name}: no data")
-    names = rows[0]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(rows[1:], start=2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path.name}:{number}: cannot parse {' '.join(words)!r}")
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path.name}:{number}: cannot parse {' '.join(words)!r}")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+    try:
+        return read(path)
+    except WaveError as error:
+        raise LoopError(str(error)) from None
 
 
 def sweep(path, names):

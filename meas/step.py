@@ -1,10 +1,4 @@
-"""Glitches on TSD_N and npn collector voltages from the supply steps of benches/step.spice.
-
-Reads the wrdata files that the deck leaves in $SIGNOFF_DIR (or the folder given as the first
-argument). A glitch figure is printed only when every run it sums starts from its asserted
-state, and the failed assertions go to stderr. An unreadable file or a broken sweep prints no
-figure and exits 1.
-"""
+"""Glitches on TSD_N and npn collector voltages from the supply steps of benches/step.spice."""
 import math
 import os
 import sys

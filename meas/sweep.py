@@ -1,9 +1,4 @@
-"""Trip, release and hysteresis from the temperature sweeps of benches/sweep.spice.
-
-Reads the wrdata files that the deck leaves in $SIGNOFF_DIR (or the folder given as the first
-argument) and prints the sweep figures. Any broken state or unreadable file prints no figure and
-exits 1.
-"""
+"""Trip, release and hysteresis from the temperature sweeps of benches/sweep.spice."""
 import math
 import os
 import sys
