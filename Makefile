@@ -14,12 +14,12 @@ SIGNOFF_SIM := signoff sim signoff/tsd.toml
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 typ: netlist
-	$(SIGNOFF_SIM) sweep --corner tt
+	$(SIGNOFF_SIM) sweep --corner tt --samples 0
 	@echo "figures above: schematic netlists, bench sweep at corner tt, run in build/signoff/tsd.sim.sweep/spec/sweep/tt"
 
 corners: corner-name
 	@$(MAKE) --no-print-directory netlist
-	$(SIGNOFF_SIM) sweep --corner $(CORNER)
+	$(SIGNOFF_SIM) sweep --corner $(CORNER) --samples 0
 	@echo "figures above: schematic netlists, bench sweep at corner $(CORNER), run in build/signoff/tsd.sim.sweep/spec/sweep/$(CORNER)"
 
 corner-name:
@@ -27,8 +27,8 @@ corner-name:
 	  || { echo "unknown corner '$(CORNER)'; choose CORNER= one of: $(CORNERS)" >&2; exit 2; }
 
 mc: netlist
-	$(SIGNOFF_SIM) sweep --corner tt --samples 30
-	@echo "figures above: schematic netlists, bench sweep at corner tt, 30 fixed-seed mismatch samples"
+	$(SIGNOFF_SIM) sweep --corner tt
+	@echo "figures above: schematic netlists, bench sweep at corner tt, the 30 fixed-seed mismatch samples of the sigma rows"
 
 gummel:
 	$(SIGNOFF_SIM) gummel --corner tt

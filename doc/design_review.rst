@@ -31,7 +31,8 @@ status column says what the project's runs show today; a figure names the run th
      - 16 and 128 repeated units at a 4:1 current ratio and a 16-unit VA array, each unit its own
        instance.
      - rows sigma_125, sigma_145
-     - see signoff/pending and the README
+     - met on the schematic: 1.55 C and 1.07 C over 30 seeds at tt (signoff run); each block's
+       share is not recorded yet
    * - DR3
      - Fast corners at 165 C: each Q2 unit leaks about 2.2 nA to the substrate, and with 328
        units the plan lost 30 % of dVBE and released at 165 C.
@@ -41,7 +42,7 @@ status column says what the project's runs show today; a figure names the run th
        and 15 % at 165 C (first typical sweep), more than the plan's 5 % at 145 C. The typical
        share is absorbed by the tap positions.
      - rows function, startup_low_ramp, startup_low_en; the sweep's bias check at every point
-     - met on the schematic at the corners run by CI
+     - met on the schematic at the five corners (signoff run)
    * - DR4
      - Typical, model agreement: rppd's tc1 of 170 ppm/K makes I2 times R1(27 C) 2 to 2.6 % low
        at 125 to 145 C, so a model with a constant R1 trips 4 to 5 C late.
@@ -57,7 +58,7 @@ status column says what the project's runs show today; a figure names the run th
        state above the trip, and asserts the state and the bias current before the first edge.
        The tripped state at release + 10 C is stepped as its own figure (glitches_band).
      - row supply_step; project row supply_step_band
-     - see signoff/pending and the README
+     - met on the schematic: no glitch in any case at the five corners (signoff run)
    * - DR6
      - Slow corner at -40 C with a start-up too weak to pull VPB down: the core stays dead,
        TSD_N keeps its forced high level, and a current within 2 % of its own final value is met
@@ -98,7 +99,7 @@ status column says what the project's runs show today; a figure names the run th
        plan's 1000 um2. The ratio of 87 string units to 50 R1 units then has a sigma of about
        0.1 %, or 0.15 C.
      - rows sigma_125, sigma_145
-     - as DR2
+     - met on the schematic, as DR2
    * - DR10
      - Slow corner at -40 C: 5 pF of mirror gates on VPB charged by 0.8 uA takes about 7 us.
      - start-up budget met only on paper
