@@ -41,7 +41,7 @@ Cause
 
 Fix
    The hysteresis leg feeds tap T1 instead of VB. At RSEL high it then lifts the compared
-   voltage by I_H over I_S, and at RSEL low by 0.88 of that, which gives 18.4 C and 16.6 C at
+   voltage by I_H over I_S, and at RSEL low by 0.84 of that (T1 over VB), which gives 18.4 C and 16.6 C at
    typical. The systematic part of the leakage is absorbed by the tap positions, which were set
    from the typical sweep. In this topology the leakage raises VB, so at 165 C the macro stays
    tripped rather than releasing.
@@ -66,6 +66,26 @@ Fix
    TSD_N stayed high in each case. At 165 C the hold lasts 5.2 to 8.8 us, so TSD_N still falls
    well inside 20 us. The step bench now starts its first supply edge at 26 us and checks that
    the hold is off before it.
+
+False shutdown after a supply dropout
+-------------------------------------
+
+Symptom
+   A review of the changed parts dropped the supply to 0 V for 1 us with EN tied high and the die
+   10 C below the trip. TSD_N fell on the return and stayed low, at tt, fast and slow_highv, until
+   the die cooled about 8 C more. Bench brownout on the earlier netlists gave a final TSD_N of
+   3e-8 of VDD at tt.
+
+Cause
+   CRDY kept about 0.45 V through the dropout, held by the drain junction of MRDP, and the hold
+   inverter saw that as charged. With no hold, the start-up overshoot of VB tripped the
+   comparator and the hysteresis leg latched it.
+
+Fix
+   The start-up node leaves tsd_bias as port STARTUP, which is high whenever the core carries no
+   current, and MRDS in tsd_core holds RDY at 0 V while it is high. The hold now restarts after
+   any dropout that stops the core and counts from the moment the core runs. Bench brownout gives
+   a final TSD_N of 1.0 of VDD at tt and fast.
 
 Operating points that are not the running state
 -----------------------------------------------

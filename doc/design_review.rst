@@ -126,6 +126,43 @@ status column says what the project's runs show today; a figure names the run th
        TSD_N must read high
      - met on the schematic at every corner
 
+Review of the parts that differ from the plan
+---------------------------------------------
+
+Three parts were built differently from the plan: the hysteresis current fed into tap T1, the
+power-up hold of HOT, and the cascode bias VPC made without a cascode of its own. They were
+reviewed after they were built, by a reader with no part in them, with transients of the whole
+macro at the worst corners. One case failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R3-1
+     - tt, fast and slow_highv, die 10 C below the trip, EN tied high: the supply drops to 0 V for
+       1 us and returns in 100 ns. CRDY keeps about 0.45 V, so no hold follows, the start-up
+       overshoot of VB trips the comparator and TSD_N stays low.
+     - false shutdown until the die cools 8 C more
+     - The start-up node leaves tsd_bias as port STARTUP, and MRDS holds RDY at 0 V while the
+       core carries no current (doc/design_notes.rst, "False shutdown after a supply dropout").
+     - project rows brownout_release and brownout_glitch (bench brownout)
+     - met on the schematic; the earlier netlists give a final TSD_N of 3e-8 of VDD at tt
+
+The other cases held: EN low pulses from 10 ns to 5 us (the hold lasted 6.3 to 10.7 us), a 1 ms
+supply ramp at trip - 5 C, 300 mV steps with 1 ns edges during the hold, the hold against the
+20 us limit (EN to TSD_N low in 12.5 us at most, slow corner), RSEL switched while tripped,
+hysteresis at crossed process and passive corners (16.0 to 18.5 C), VPC headroom with the core
+running (86 mV of margin above saturation at the slow corner and -40 C), the start-up staying off
+at 165 C at the fast corners, and npn13G2 collector-emitter voltages of 0.79 V at most. The shoot-
+through of the hold inverter peaks at 1.2 uA for a few tens of microseconds after a start and is
+zero once CRDY has charged.
+
 Unit Gummel run (DR11)
 ----------------------
 

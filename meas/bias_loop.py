@@ -100,7 +100,14 @@ wrdata loop_current source_re source_im
 """
 
 
-def deck(header, netlist, open_netlist):
+def instance(open_text):
+    """The deck's line for OPEN_CELL, each port on the net of its own name and VSS on ground."""
+    ports = open_text.split("\n", 1)[0].split()[2:]
+    nodes = ["0" if port.upper() == "VSS" else port for port in ports if "=" not in port]
+    return " ".join(["x1"] + nodes + [OPEN_CELL])
+
+
+def deck(header, netlist, open_netlist, open_instance):
     return f"""bias core loop broken at the p-side mirror gates
 .include {header}
 .include {netlist}
@@ -108,7 +115,7 @@ def deck(header, netlist, open_netlist):
 vdd VDD 0 {{vdd}}
 ven EN_DRV 0 {{vdd}}
 ren EN_DRV EN 1k
-x1 VDD 0 EN VPB VPC {LOOP_NET} {OPEN_CELL}
+{open_instance}
 {injection_sources(LOOP_NET, "VPB")}
 .control
 set wr_singlescale
@@ -221,8 +228,9 @@ def main():
         print(f"bias_loop: environment not set by signoff: {error}", file=sys.stderr)
         return 1
     try:
-        (folder / "open_loop.spice").write_text(open_loop(netlist.read_text()))
-        simulate(folder, "bias_loop.sp", deck(header, netlist, "open_loop.spice"))
+        open_text = open_loop(netlist.read_text())
+        (folder / "open_loop.spice").write_text(open_text)
+        simulate(folder, "bias_loop.sp", deck(header, netlist, "open_loop.spice", instance(open_text)))
         running(folder, celsius)
         _, ratios = loop_gain(folder)
     except (LoopError, OSError) as error:

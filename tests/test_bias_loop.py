@@ -201,3 +201,8 @@ def test_main_fails_on_netlist_without_units(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert bias_loop.main() == 1
     assert capsys.readouterr().out == ""
+
+
+def test_instance_follows_the_ports():
+    text = bias_loop.open_loop(BIAS.replace("tsd_bias VDD VSS EN VPB VPC\n", "tsd_bias VDD VSS EN VPB VPC STARTUP\n"))
+    assert bias_loop.instance(text) == "x1 VDD 0 EN VPB VPC STARTUP VPB_LOOP tsd_bias_open"

@@ -62,20 +62,20 @@ N 1320 -150 1320 -130 {lab=VPC}
 N 1260 -100 1280 -100 {lab=VNB}
 N 1320 -70 1320 -50 {lab=VSS}
 N 1320 -100 1380 -100 {lab=VSS}
-N 980 190 980 210 {lab=S}
+N 980 190 980 210 {lab=STARTUP}
 N 920 160 940 160 {lab=ENB}
 N 980 110 980 130 {lab=VDD}
 N 980 160 1040 160 {lab=VDD}
-N 980 210 980 230 {lab=S}
+N 980 210 980 230 {lab=STARTUP}
 N 920 260 940 260 {lab=VNB}
 N 980 290 980 310 {lab=VSS}
 N 980 260 1040 260 {lab=VSS}
-N 1320 210 1320 230 {lab=S}
+N 1320 210 1320 230 {lab=STARTUP}
 N 1260 260 1280 260 {lab=ENB}
 N 1320 290 1320 310 {lab=VSS}
 N 1320 260 1380 260 {lab=VSS}
 N 1320 60 1320 80 {lab=VPB}
-N 1260 110 1280 110 {lab=S}
+N 1260 110 1280 110 {lab=STARTUP}
 N 1320 140 1320 160 {lab=X1}
 N 1320 110 1380 110 {lab=VSS}
 N 1780 -310 1780 -290 {lab=VPB}
@@ -114,6 +114,7 @@ C {iopin.sym} -640 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -640 -340 0 0 {name=p3 lab=EN}
 C {opin.sym} -640 -310 0 0 {name=p4 lab=VPB}
 C {opin.sym} -640 -280 0 0 {name=p5 lab=VPC}
+C {opin.sym} -640 -250 0 0 {name=p6 lab=STARTUP}
 T {enable inverter} -720 -130 0 0 0.4 0.4 {}
 T {logic sizes} -720 -95 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -640 -20 0 0 {name=MEPI l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -203,10 +204,11 @@ C {lab_pin.sym} 1260 -100 0 0 {name=l47 sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 1320 -50 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 -100 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {start-up} 880 0 0 0 0.4 0.4 {}
-T {s is high until vnb carries current. msp is weak,
+T {startup is high until vnb carries current, and the core
+uses it to restart its power-up hold. msp is weak,
 well below the msn sink at half current.} 880 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 160 0 0 {name=MSP l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 210 0 1 {name=l50 sig_type=std_logic lab=S}
+C {lab_pin.sym} 980 210 0 1 {name=l50 sig_type=std_logic lab=STARTUP}
 C {lab_pin.sym} 920 160 0 0 {name=l51 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 980 110 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 160 0 1 {name=l53 sig_type=std_logic lab=VDD}
@@ -215,13 +217,13 @@ C {lab_pin.sym} 920 260 0 0 {name=l54 sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 980 310 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 260 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=MSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 210 0 1 {name=l57 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1320 210 0 1 {name=l57 sig_type=std_logic lab=STARTUP}
 C {lab_pin.sym} 1260 260 0 0 {name=l58 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1320 310 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 260 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 110 0 0 {name=MS l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 60 0 1 {name=l61 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 1260 110 0 0 {name=l62 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1260 110 0 0 {name=l62 sig_type=std_logic lab=STARTUP}
 C {lab_pin.sym} 1320 160 0 1 {name=l63 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1380 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {injects from

@@ -137,6 +137,7 @@ C {ipin.sym} -640 -340 0 0 {name=p3 lab=EN}
 C {ipin.sym} -640 -310 0 0 {name=p4 lab=RSEL}
 C {ipin.sym} -640 -280 0 0 {name=p5 lab=VPB}
 C {ipin.sym} -640 -250 0 0 {name=p6 lab=VPC}
+C {ipin.sym} -640 -190 0 0 {name=p8 lab=STARTUP}
 C {opin.sym} -640 -220 0 0 {name=p7 lab=TSD_N}
 T {enable inverter} -720 -130 0 0 0.4 0.4 {}
 T {logic sizes} -720 -95 0 0 0.25 0.25 {}
@@ -329,3 +330,14 @@ C {sg13g2_pr/cap_cpara.sym} 2080 520 0 0 {name=CW_VPC model=cparasitic C=20f spi
 C {lab_pin.sym} 2080 470 0 1 {name=l115 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 2080 570 0 1 {name=l116 sig_type=std_logic lab=VDD}
 T {wire estimate} 1985 514 0 0 0.2 0.2 {}
+N -260 510 -260 530 {lab=RDY}
+N -320 560 -300 560 {lab=STARTUP}
+N -260 590 -260 610 {lab=VSS}
+N -260 560 -200 560 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 560 0 0 {name=MRDS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 510 0 1 {name=l117 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} -320 560 0 0 {name=l118 sig_type=std_logic lab=STARTUP}
+C {lab_pin.sym} -260 610 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 560 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {rdy is held at 0 while the bias core is not running,
+so a supply dropout that stops the core restarts the hold} -160 540 0 0 0.25 0.25 {}

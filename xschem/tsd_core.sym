@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -70 100 -70 {}
-L 4 -100 70 100 70 {}
-L 4 -100 -70 -100 70 {}
-L 4 100 -70 100 70 {}
+L 4 -100 90 100 90 {}
+L 4 -100 -70 -100 90 {}
+L 4 100 -70 100 90 {}
 L 4 -100 -50 -120 -50 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=VDD dir=inout}
 L 4 -100 -30 -120 -30 {}
@@ -23,6 +23,8 @@ L 4 -100 30 -120 30 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=VPB dir=in}
 L 4 -100 50 -120 50 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=VPC dir=in}
+L 4 -100 70 -120 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=STARTUP dir=in}
 L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=TSD_N dir=out}
 T {VDD} -95 -56 0 0 0.2 0.2 {}
@@ -31,6 +33,7 @@ T {EN} -95 -16 0 0 0.2 0.2 {}
 T {RSEL} -95 4 0 0 0.2 0.2 {}
 T {VPB} -95 24 0 0 0.2 0.2 {}
 T {VPC} -95 44 0 0 0.2 0.2 {}
+T {STARTUP} -95 64 0 0 0.2 0.2 {}
 T {TSD_N} 95 -6 0 1 0.2 0.2 {}
 T {@symname} 0 -95 0 0 0.3 0.3 {hcenter=true}
-T {@name} 100 75 0 1 0.2 0.2 {}
+T {@name} 100 95 0 1 0.2 0.2 {}

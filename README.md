@@ -13,14 +13,15 @@ the release below the trip. Because VB is a resistor ratio times dVBE, the sheet
 rppd drops out of the trip.
 
 ```
- VDD ──┬───────────────┬────────────────────────────────────────────────┐
-       │ tsd_bias      │ tsd_core                                       │
-  EN ──┤ dVBE core     │ VPB,VPC  sense leg 2 I2 ──► VB ── rppd string ─┤ tap T1
-       │ Q1: 16 units  ├────────► hysteresis leg ──► T1 (while HOT)     │
-       │ Q2: 128 units │          diode leg I2 ───► VA (16 npn13G2)     │
-       │ R1, start-up  │          RSEL gates: VB or T1 ─► INP           │
-       │ EN shutdown   │          tsd_comp: INP against VA ─► HOT ─► inverter ─► TSD_N
- VSS ──┴───────────────┴────────────────────────────────────────────────┘
+ VDD ──┬───────────────┬───────────────────────────────────────────────────┐
+       │ tsd_bias      │ tsd_core                                          │
+  EN ──┤ dVBE core     │ VPB, VPC ─► sense leg 2 I2 ──► VB ── rppd string ─┤ tap T1
+       │ Q1: 16 units  │             hysteresis leg ──► T1 (while HOT)     │
+       │ Q2: 128 units │             diode leg I2 ───► VA (16 npn13G2)     │
+       │ R1, start-up  │ STARTUP ──► power-up hold of HOT                  │
+       │ EN shutdown   │ RSEL gates: VB or T1 ─► INP                       │
+       │               │ tsd_comp: INP against VA ─► HOT ─► inverter ─► TSD_N
+ VSS ──┴───────────────┴───────────────────────────────────────────────────┘
 ```
 
 | port | direction | function |
@@ -30,8 +31,9 @@ rppd drops out of the trip.
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail |
 
-EN and RSEL are static 3.3 V CMOS inputs. After EN rises, or after a supply ramp with EN tied
-high, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high until then.
+EN and RSEL are static 3.3 V CMOS inputs. After EN rises, after a supply ramp with EN tied high,
+or after a supply dropout that stops the bias core, HOT is held low for about 10 us from the
+moment the core runs, while VA and VB settle, so TSD_N reads high until then.
 
 ## Results
 
