@@ -163,6 +163,34 @@ at 165 C at the fast corners, and npn13G2 collector-emitter voltages of 0.79 V a
 through of the hold inverter peaks at 1.2 uA for a few tens of microseconds after a start and is
 zero once CRDY has charged.
 
+The fix for R3-1 adds a port between the blocks, so it was reviewed again in the same way, with
+dropouts of 0 to 2 V lasting 0.1 to 10 us at every corner, 300 mV steps at -40 and 165 C, and
+1 ms ramps. No case latched, STARTUP stayed below 0.4 V in the running state, so a hot die was
+never released, and TSD_N fell within 13.2 us of the supply's return 10 C above the trip. One case
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R4-1
+     - Slow corner, 2.7 V, die at trip - 10 C or trip - 3 C, EN tied high: the supply dips to 0.2 to
+       0.3 V for 0.5 to 1 us. STARTUP cannot rise at that supply, CRDY keeps 0.55 to 0.63 V, the
+       hold does not restart, and TSD_N pulses low for 0.07 to 0.83 us after the return, then
+       reads high again. Dips that leave 0.5 to 2 V also skip the hold, without a fault on TSD_N.
+     - a short false pulse after a dip below the operating range; no latch
+     - none yet. A capacitive kick of STARTUP from VDD would also restart the hold on the 300 mV
+       supply steps of the specification and release a tripped macro; a supply-level detector
+       that discharges CRDY is the likely fix
+     - the review's transients only; no row
+     - open (signoff/pending, brownout_shallow)
+
 Unit Gummel run (DR11)
 ----------------------
 

@@ -53,16 +53,19 @@ typical column lists those three.
 | trips and releases rail to rail, both settings, both directions | yes | yes | yes |
 | glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 |
 | supply current, 27 C, 3.3 V | 20 uA at most | 12.6 uA | typical only |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 1.1 us | 4.5 us at most |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 2.8 us | 6.3 us at most |
 | TSD_N valid after EN rises | 20 us at most | 0, 0, 7.0 us | 9.1 us at most |
 | bias core within 2 % after ramp or EN | 20 us at most | 2.2, 2.1, 0.4 us | 5.2 us at most |
 | bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.6 to -13.0 dB |
 | npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.88 V | 0.90 V at most |
 | TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high |
+| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, no glitch | high, no glitch |
 
 The specification asks for the trip rows on the extracted core and for the model's agreement
 with the transistors; neither the layout nor the model exists yet, and both stand in
-`signoff/pending`, which `make test` prints. The current verdict of the run is SIGNOFF OPEN, so
+`signoff/pending`, which `make test` prints. One known weakness is open there as well: at the
+slow corner a supply dip to 0.2 to 0.3 V for about 1 us, below the operating range, skips the
+power-up hold, and TSD_N can pulse low for up to 0.8 us below the trip without latching. The current verdict of the run is SIGNOFF OPEN, so
 nothing is signed off yet.
 
 ## Use
