@@ -1,9 +1,10 @@
-bamvane supply ramp 5 C below the rising trip
+bamvane supply ramp 5 C and supply dropout 10 C below the rising trip, EN tied to the supply
 .include netlist/tsd_top.spice
 
-* the dc value serves the temperature sweep, the ramp the transient
-vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-ven ENS 0 dc {vdd} pwl(0 0 10u {vdd})
+* the dc value serves the temperature sweep; the transients ramp up, and at 40 us the supply
+* drops to 0 V for 1 us
+vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
+ven ENS 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
 ren ENS EN 1k
 vrs RSELS 0 0
 rrs RSELS RSEL 1k
@@ -26,7 +27,9 @@ let tripped = trip + 1
 meas dc drift max deviation from=0 to=$&tripped
 let started = coldlevel gt 0.9 and drift lt 0.1
 let band = trip - 5
+let released = trip - 10
 set bandtemp = "$&band"
+set dietemp = "$&released"
 set swept = "$&started"
 
 * ramp with the die just inside the hysteresis band
@@ -43,6 +46,24 @@ let heated = abs(eref / expected - 1) lt 1e-4
 echo "ramp at $bandtemp C: e2 $&e2 V against $&eref V, tsd_n $&level V"
 if $swept and running and heated
   echo "band_level = $&ratio"
+end
+
+* released before the dropout, then the dropout and the return
+option temp = $dietemp
+tran 50n 80u
+* 1 uV keeps the ratio finite while the supply is at 0 V
+let ratio = v(tsd_n) / (v(vdd) + 1e-6)
+meas tran before find ratio at=39.9u
+meas tran lowest min ratio from=41.3u to=80u
+meas tran final find ratio at=79.9u
+meas tran e2 find v(x1.xbias.e2) at=79.9u
+meas tran eref find v(ref) at=79.9u
+let running = abs(e2 / eref - 1) lt 0.2
+let settled = before gt 0.9
+echo "dropout at $dietemp C: tsd_n/vdd $&before before, $&lowest lowest after, e2 $&e2 V against $&eref V"
+if $swept and running and settled
+  echo "dropout_level = $&final"
+  echo "dropout_lowest = $&lowest"
 end
 .endc
 .end

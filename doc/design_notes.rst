@@ -73,8 +73,8 @@ False shutdown after a supply dropout
 Symptom
    A review of the changed parts dropped the supply to 0 V for 1 us with EN tied high and the die
    10 C below the trip. TSD_N fell on the return and stayed low, at tt, fast and slow_highv, until
-   the die cooled about 8 C more. Bench brownout on the earlier netlists gave a final TSD_N of
-   3e-8 of VDD at tt.
+   the die cooled about 8 C more. The dropout run, then bench brownout and now part of bench
+   startup_band, gave a final TSD_N of 3e-8 of VDD at tt on the earlier netlists.
 
 Cause
    CRDY kept about 0.45 V through the dropout, held by the drain junction of MRDP, and the hold
@@ -84,8 +84,9 @@ Cause
 Fix
    The start-up node leaves tsd_bias as port STARTUP, which is high whenever the core carries no
    current, and MRDS in tsd_core holds RDY at 0 V while it is high. The hold now restarts after
-   any dropout that stops the core and counts from the moment the core runs. Bench brownout gives
-   a final TSD_N of 1.0 of VDD at tt and fast.
+   any dropout that stops the core and counts from the moment the core runs. Bench startup_band
+   gives a final TSD_N of 1.0 of VDD at tt and slow, with TSD_N never below 0.999 of VDD after
+   the return.
 
 Operating points that are not the running state
 -----------------------------------------------

@@ -151,7 +151,7 @@ macro at the worst corners. One case failed.
      - false shutdown until the die cools 8 C more
      - The start-up node leaves tsd_bias as port STARTUP, and MRDS holds RDY at 0 V while the
        core carries no current (doc/design_notes.rst, "False shutdown after a supply dropout").
-     - project rows brownout_release and brownout_glitch (bench brownout)
+     - project rows brownout_release and brownout_glitch (bench startup_band)
      - met on the schematic; the earlier netlists give a final TSD_N of 3e-8 of VDD at tt
 
 The other cases held: EN low pulses from 10 ns to 5 us (the hold lasted 6.3 to 10.7 us), a 1 ms

@@ -1,50 +1,0 @@
-bamvane supply dropout 10 C below the rising trip, EN tied to the supply
-.include netlist/tsd_top.spice
-
-* the dc value serves the temperature sweep; the transient ramps up, then drops to 0 V for 1 us
-vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
-ven ENS 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
-ren ENS EN 1k
-vrs RSELS 0 0
-rrs RSELS RSEL 1k
-ctsd TSD_N 0 100f
-bref REF 0 v=1.018*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(32)
-
-x1 VDD 0 EN RSEL TSD_N tsd_top
-
-.control
-save v(vdd) v(tsd_n) v(ref) v(x1.xbias.e2)
-
-* rising trip, swept from a running core well below the release
-dc temp 0 160 1
-let supply = v(vdd)[0]
-let half = supply / 2
-let coldlevel = v(tsd_n)[0] / supply
-meas dc trip when v(tsd_n) = $&half fall=1
-let deviation = abs(v(x1.xbias.e2) / v(ref) - 1)
-let tripped = trip + 1
-meas dc drift max deviation from=0 to=$&tripped
-let started = coldlevel gt 0.9 and drift lt 0.1
-let released = trip - 10
-set dietemp = "$&released"
-set swept = "$&started"
-
-* released before the dropout, then the dropout and the return
-option temp = $dietemp
-tran 50n 80u
-* 1 uV keeps the ratio finite while the supply is at 0 V
-let ratio = v(tsd_n) / (v(vdd) + 1e-6)
-meas tran before find ratio at=39.9u
-meas tran lowest min ratio from=41.3u to=80u
-meas tran level find ratio at=79.9u
-meas tran e2 find v(x1.xbias.e2) at=79.9u
-meas tran eref find v(ref) at=79.9u
-let running = abs(e2 / eref - 1) lt 0.2
-let settled = before gt 0.9
-echo "dropout at $dietemp C: tsd_n/vdd $&before before, $&lowest lowest after, e2 $&e2 V against $&eref V"
-if $swept and running and settled
-  echo "level = $&level"
-  echo "lowest = $&lowest"
-end
-.endc
-.end
