@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/tsd.limits.toml)
 SIGNOFF_SIM := signoff sim signoff/tsd.toml
 
-.PHONY: netlist layout rules pex crossings typ corners corner-name mc gummel unit test clean
+.PHONY: netlist layout rules pex crossings typ corners corner-name mc model datasheet gummel unit test clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/tsd_core_lvs.spice
@@ -43,10 +43,31 @@ corner-name:
 	@test -n "$(filter $(CORNER),$(CORNERS))" && test "$(words $(CORNER))" = 1 \
 	  || { echo "unknown corner '$(CORNER)'; choose CORNER= one of: $(CORNERS)" >&2; exit 2; }
 
+# J= limits the cores, so that other work can share the machine. the trips over 200 seeds and
+# each block's share of their sigma are committed under doc/mc
+SHARE_SEEDS := 100
 mc: netlist
-	$(SIGNOFF_SIM) trip --corner tt --samples 200
-	python3 -m meas.mc build/signoff/tsd.sim.trip/spec/trip tt 200
+	$(SIGNOFF_SIM) trip --corner tt --samples 200 $(if $(J),-j $(J))
+	python3 -m meas.mc build/signoff/tsd.sim.trip/spec/trip tt 200 --record doc/mc/trip_tt.csv
 	@echo "figures above: schematic netlists, bench trip at corner tt, 200 fixed mismatch seeds, runs in build/signoff/tsd.sim.trip/spec/trip"
+	$(SIGNOFF_SIM) model --corner tt
+	python3 -m model.shares build/signoff/tsd.sim.model/spec/model/tt $(SHARE_SEEDS) -j $(or $(J),8) \
+	  --record doc/mc/shares.csv --transistors doc/mc/trip_tt.csv
+	@echo "shares above: model block runs at corner tt, seeds 1 to $(SHARE_SEEDS), schematic netlists, runs in build/signoff/tsd.sim.model/spec/model/tt/mismatch"
+
+# the model's block runs and the transistors' trip at one corner
+model: netlist
+	$(SIGNOFF_SIM) model --corner $(or $(CORNER),tt)
+	@echo "figures above: model from block runs and bench trip's transistors, schematic netlists, corner $(or $(CORNER),tt), run in build/signoff/tsd.sim.model/spec/model"
+
+# a sign-off run of each configuration, where none is in build/ yet; its model bench fits the
+# model at every corner
+build/signoff/%/report.json:
+	$(MAKE) --no-print-directory netlist layout
+	signoff run signoff/$*.toml
+
+datasheet: build/signoff/tsd/report.json build/signoff/tsd_core/report.json
+	python3 doc/datasheet.py
 
 # the extracted core beside the bias core's schematic
 pex: netlist layout

@@ -2,9 +2,10 @@ bamvane supply ramp 5 C and supply dropout 10 C below the rising trip, EN tied t
 .include netlist/tsd_top.spice
 
 * the dc value serves the temperature sweep; the transients ramp up, and at 40 us the supply
-* drops to 0 V for 1 us
-vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
-ven ENS 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0 41.1u 0 41.2u {vdd})
+* drops to dip for width
+.param dip=0 width=1u
+vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u {dip} {40.1u+width} {dip} {40.2u+width} {vdd})
+ven ENS 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u {dip} {40.1u+width} {dip} {40.2u+width} {vdd})
 ren ENS EN 1k
 vrs RSELS 0 0
 rrs RSELS RSEL 1k
@@ -28,8 +29,10 @@ meas dc drift max deviation from=0 to=$&tripped
 let started = coldlevel gt 0.9 and drift lt 0.1
 let band = trip - 5
 let released = trip - 10
+let near = trip - 3
 set bandtemp = "$&band"
 set dietemp = "$&released"
+set neartemp = "$&near"
 set swept = "$&started"
 
 * ramp with the die just inside the hysteresis band
@@ -64,6 +67,35 @@ echo "dropout at $dietemp C: tsd_n/vdd $&before before, $&lowest lowest after, e
 if $swept and running and settled
   echo "dropout_level = $&final"
   echo "dropout_lowest = $&lowest"
+end
+
+* shallow dips to 0.25 V, 3 C below the trip, where the hold once failed to restart
+set shallow = 1
+set deepest = 1
+foreach width 0.5u 1u
+  alterparam dip = 0.25
+  alterparam width = $width
+  reset
+  option temp = $neartemp
+  tran 50n 80u
+  let ratio = v(tsd_n) / (v(vdd) + 1e-6)
+  meas tran before find ratio at=39.9u
+  meas tran lowest min ratio from=41.3u to=80u
+  meas tran e2 find v(x1.e2) at=79.9u
+  meas tran eref find v(ref) at=79.9u
+  let running = abs(e2 / eref - 1) lt 0.2
+  let settled = before gt 0.9
+  echo "dip to 0.25 V for $width at $neartemp C: tsd_n/vdd $&before before, $&lowest lowest after"
+  if running and settled
+    if lowest lt $deepest
+      set deepest = "$&lowest"
+    end
+  else
+    set shallow = 0
+  end
+end
+if $swept and $shallow
+  echo "dip_lowest = $deepest"
 end
 .endc
 .end

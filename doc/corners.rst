@@ -83,8 +83,69 @@ sigma of 1.09 C at RSEL low and 0.84 C at RSEL high, against the 1.55 C and 1.07
 cut. With 30 samples the 95 % interval of a sigma runs from 0.80 to 1.34 times the estimate, so
 the upper bounds are 1.47 C and 1.14 C, both under the 2 C limit.
 
-``make mc`` runs bench trip over 200 fixed seeds at tt and prints the mean, the sigma with its
-95 % interval (chi-square) and the lowest and highest sample of each setting. A first run, on
-the extracted core, lost 12 of its first 83 samples to the solver at the hysteresis jump and was
-stopped. ``make mc`` now runs on the schematics, like the sigma rows, and the 200-seed run has
-not been repeated, so it stands open in signoff/pending.
+``make mc`` runs bench trip over 200 fixed seeds at tt on the schematics and prints the mean,
+the sigma with its 95 % interval (chi-square) and the lowest and highest sample of each setting.
+All 200 samples gave a trip. The per-seed trips are kept in ``doc/mc/trip_tt.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - mean
+     - sigma
+     - sigma, 95 % interval
+     - lowest (seed)
+     - highest (seed)
+   * - RSEL low
+     - 125.12 C
+     - 1.32 C
+     - 1.20 to 1.46 C
+     - 121.62 C (165)
+     - 128.62 C (42)
+   * - RSEL high
+     - 146.05 C
+     - 1.04 C
+     - 0.94 to 1.15 C
+     - 143.38 C (165)
+     - 148.88 C (42)
+
+The same recipe then reruns the model's block runs with the kit's mismatch sections over seeds 1
+to 100, each block with its own seeds (``python3 -m model.shares``, kept in
+``doc/mc/shares.csv``). A block's share is the sigma of the model's trip with only that block
+mismatched. The shares add in quadrature to within 3 % of the transistors' sigma, and the bias
+core's pair dominates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - share, RSEL low
+     - share, RSEL high
+   * - dVBE pair (bias core)
+     - 1.10 C
+     - 0.85 C
+   * - comparator offset
+     - 0.56 C
+     - 0.48 C
+   * - mirror ratio (sense and hysteresis legs against MP2)
+     - 0.39 C
+     - 0.28 C
+   * - VA array
+     - 0.29 C
+     - 0.26 C
+   * - string ratio
+     - 0.19 C
+     - 0.15 C
+   * - all blocks in quadrature
+     - 1.34 C
+     - 1.06 C
+   * - model, all blocks mismatched together
+     - 1.37 C
+     - 1.08 C
+   * - transistors, 200 seeds
+     - 1.31 C
+     - 1.04 C
+
+Both sigmas lie under the 1.8 C at which the dominant array would have been enlarged. The
+200-seed trips ran as the first steps of ``make mc J=5``; the shares ran by the recipe's last two
+commands after it, with the model bench at tt (``signoff sim signoff/tsd.toml model --corner tt``).

@@ -194,3 +194,20 @@ Fix
    instead of a fresh operating point. Each alone left some mismatch samples failing. Together
    they ran the slow sweep and the four samples that had failed in the last full run, and the
    slow sweep gave the same trips and hysteresis as before to the sweep's 0.1 C resolution.
+
+VA would not fit the textbook curve
+-----------------------------------
+
+Symptom
+   The first model bench stopped at typical: a fit of VA to a + b T + c T ln T over -40 to
+   165 C missed the VA array's run by 1.84 mV at 165 C and by 0.6 mV at 140 C, about 0.2 C of
+   trip.
+
+Cause
+   The diode-connected array loses part of its mirror current to its own collector-substrate
+   junctions above 150 C, which bends VA down where the three-term form cannot follow.
+
+Fix
+   The model takes VA through a cubic spline of the array's run at 5 C steps, like its other
+   block curves. The error against the transistors' trip is then 0.07 to 0.13 C at the five
+   corners (signoff sim signoff/tsd.toml model, schematic netlists).

@@ -186,11 +186,15 @@ failed.
        hold does not restart, and TSD_N pulses low for 0.07 to 0.83 us after the return, then
        reads high again. Dips that leave 0.5 to 2 V also skip the hold, without a fault on TSD_N.
      - a short false pulse after a dip below the operating range; no latch
-     - none yet. A capacitive kick of STARTUP from VDD would also restart the hold on the 300 mV
-       supply steps of the specification and release a tripped macro; a supply-level detector
-       that discharges CRDY is the likely fix
-     - the review's transients only; no row
-     - open (signoff/pending, brownout_shallow)
+     - no change of its own. With the present netlists the core's current stops in such a dip,
+       STARTUP rises within 0.3 us of the supply's return and MRDS discharges CRDY, so the hold
+       restarts. Dips to 0.2, 0.3, 0.6 and 1.2 V for 0.5 and 1 us at slow and fast (trip - 10 C
+       and trip - 3 C) and at tt (trip - 10 C) left TSD_N at VDD throughout
+       (transients on the schematic netlists). Dips to 0.6 V and above still skip the hold,
+       without a fault on TSD_N
+     - project row brownout_shallow (bench startup_band, dips to 0.25 V for 0.5 and 1 us at
+       trip - 3 C)
+     - met on the schematic
 
 Review of the first cut
 -----------------------

@@ -1,0 +1,833 @@
+"""Datasheet of the Bamvane macro from the last sign-off runs, the model and the mismatch record."""
+import argparse
+import csv
+import json
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+import numpy
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+PROJECT = Path(__file__).resolve().parents[1]
+
+# python3 doc/datasheet.py puts only doc/ on the path, and meas/ sits beside it
+sys.path.insert(0, str(PROJECT))
+from meas.mc import statistics  # noqa: E402
+
+MAIN_CONFIG = "signoff/tsd.toml"
+CORE_CONFIG = "signoff/tsd_core.toml"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VERDICTS = ("PASS", "OPEN", "FAIL")
+SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
+SETTINGS = ("0", "1")
+MC_SAMPLES = 200
+MC_HEADER = ["sample", "trip0_c", "trip1_c"]
+SHARES_HEADER = ["block", "share0_c", "share1_c"]
+SHARE_TOTALS = ("model_total", "transistors")
+
+MAIN_ROWS = ["trip_125", "trip_145", "hyst_125", "hyst_145", "sigma_125", "sigma_145",
+             "supply_current", "shutdown_current", "startup_ramp", "startup_en", "bias_startup"]
+TRIP_ROWS = {"0": "trip_125", "1": "trip_145"}
+HYST_ROWS = {"0": "hyst_125", "1": "hyst_145"}
+CORE_ROW = "trip_125_core"
+FIGURE_HEADER = ["figure", "limit", "worst", "all runs", "source", "run of the worst", "sign-off status"]
+
+BLOCKS = {
+    "pair": "dVBE pair, Q1 and Q2",
+    "va_array": "VA array",
+    "string_ratio": "rppd string ratio",
+    "mirror_ratio": "PMOS mirror ratio",
+    "comparator": "comparator offset",
+    "model_total": "model, all blocks",
+    "quadrature_sum": "blocks in quadrature",
+    "transistors": "transistors, 200 seeds",
+}
+
+PLOT_SIZE = (6.4, 4.0)
+PLOT_DPI = 100
+VB_PLOT = "datasheet_vb_va.png"
+CORNER_PLOT = "datasheet_corners.png"
+MC_PLOT = "datasheet_mc.png"
+LAYOUT_PICTURE = "doc/tsd_core_layout.png"
+
+PORTS = [
+    ("VDD, VSS", "supply", "2.7 to 3.6 V"),
+    ("EN", "input", "high runs the macro, low stops every current and holds TSD_N high"),
+    ("RSEL", "input", "low selects the 125 C trip, high the 145 C trip"),
+    ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail"),
+]
+
+
+class InputError(Exception):
+    pass
+
+
+@dataclass
+class Config:
+    path: str
+    corners: list
+    specs: dict
+
+
+@dataclass
+class Line:
+    row: str
+    where: str
+    corner: str
+    settings: str
+    value: float | None
+    unit: str
+    source: str
+
+
+@dataclass
+class Figure:
+    spec: dict
+    lines: list
+    worst: Line | None
+    status: str
+
+
+# readers
+
+def read_text(path):
+    if not path.is_file():
+        raise InputError(f"{path}: missing")
+    text = path.read_text()
+    if not text.strip():
+        raise InputError(f"{path}: empty")
+    return text
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not TOML ({error})") from None
+
+
+def read_json(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error})") from None
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{what}: {value!r} is not a number")
+    return float(value)
+
+
+def parse_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{what}: {text!r} is not a number")
+    return value
+
+
+def read_config(root, relative):
+    path = root / relative
+    data = read_toml(path)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    parts = [read_toml(root / include) for include in includes] + [data]
+
+    corners, specs = [], {}
+    for part in parts:
+        corners += part.get("corner", [])
+        for spec in part.get("spec", []):
+            name = spec.get("name")
+            if not name or name in specs:
+                raise InputError(f"{path}: spec {name!r} is unnamed or given twice")
+            if "min" not in spec and "max" not in spec:
+                raise InputError(f"{path}: spec {name} has no limit")
+            specs[name] = spec
+    names = [corner.get("name") for corner in corners]
+    if not corners or len(set(names)) != len(names) or None in names:
+        raise InputError(f"{path}: no corners, or a corner without a name or given twice")
+    for corner in corners:
+        for key in ("process", "vdd", "temp"):
+            if key not in corner:
+                raise InputError(f"{path}: corner {corner['name']} has no {key}")
+    return Config(relative, corners, specs)
+
+
+def read_values(path, config):
+    rows = list(csv.reader(read_text(path).splitlines()))
+    if rows[0] != VALUES_HEADER:
+        raise InputError(f"{path}: header is {rows[0]}, expected {VALUES_HEADER}")
+    if len(rows) < 2:
+        raise InputError(f"{path}: no values")
+    corners = {corner["name"] for corner in config.corners}
+
+    lines, seen = {}, set()
+    for number, fields in enumerate(rows[1:], start=2):
+        what = f"{path}, line {number}"
+        if len(fields) != len(VALUES_HEADER):
+            raise InputError(f"{what}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = (field.strip() for field in fields)
+        if row not in config.specs:
+            raise InputError(f"{what}: row {row!r} is not in {config.path}")
+        # a statistic row reads "tt, sigma of 30 samples"
+        head, _, statistic = where.partition(",")
+        corner, _, settings = head.partition(" ")
+        settings = " ".join(part for part in (settings.strip(), statistic.strip()) if part)
+        if corner not in corners:
+            raise InputError(f"{what}: {where!r} names no corner of {config.path}")
+        if (row, where) in seen:
+            raise InputError(f"{what}: {row} at {where} given twice")
+        seen.add((row, where))
+        if unit != config.specs[row].get("unit", ""):
+            raise InputError(f"{what}: unit {unit!r} of {row}, expected {config.specs[row].get('unit', '')!r}")
+        if netlist not in SOURCES:
+            raise InputError(f"{what}: netlist {netlist!r} is neither schematic nor extracted")
+        value = parse_number(text, f"{what}, {row} at {where}") if text else None
+        lines.setdefault(row, []).append(
+            Line(row, where, corner, settings.strip(), value, unit, SOURCES[netlist]))
+    return lines
+
+
+def read_table(path, config):
+    """Status of each row as the sign-off printed it, in the configuration's order."""
+    body = [line.strip() for line in read_text(path).splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in body]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER:
+        raise InputError(f"{path}: no table with the columns {', '.join(TABLE_HEADER)}")
+    rows = cells[2:]
+    if len(rows) != len(config.specs):
+        printed = {fields[0] for fields in rows}
+        missing = [name for name, spec in config.specs.items() if spec.get("about", name) not in printed]
+        raise InputError(f"{path}: {len(rows)} rows, but {config.path} has {len(config.specs)}"
+                         + (f" (not in the table: {', '.join(missing)})" if missing else ""))
+
+    table = {}
+    for fields, (name, spec) in zip(rows, config.specs.items()):
+        if len(fields) != len(TABLE_HEADER) or fields[0] != spec.get("about", name):
+            raise InputError(f"{path}: row {fields[0]!r} does not match {name} of {config.path}")
+        table[name] = dict(zip(TABLE_HEADER, fields))
+    return table
+
+
+def read_report(path):
+    report = read_json(path)
+    if not isinstance(report, dict):
+        raise InputError(f"{path}: not a sign-off report")
+    for key, kind in (("verdict", str), ("figures", dict), ("checks", dict)):
+        if not isinstance(report.get(key), kind):
+            raise InputError(f"{path}: no {key}")
+    if report["verdict"] not in VERDICTS:
+        raise InputError(f"{path}: verdict {report['verdict']!r} is not one of a whole run")
+    for name, value in report["figures"].items():
+        finite(value, f"{path}, figure {name}")
+    return report
+
+
+def read_model(path, corner):
+    data = read_json(path)
+    what = str(path)
+    if not isinstance(data, dict):
+        raise InputError(f"{what}: not a model record")
+    if data.get("corner") != corner:
+        raise InputError(f"{what}: corner {data.get('corner')!r}, expected {corner}")
+
+    def series(values, name):
+        if not isinstance(values, list) or len(values) < 2:
+            raise InputError(f"{what}: {name} is not a list of values")
+        return [finite(value, f"{what}, {name}") for value in values]
+
+    def pair(name):
+        values = data.get(name)
+        if not isinstance(values, dict) or sorted(values) != list(SETTINGS):
+            raise InputError(f"{what}: {name} needs the settings 0 and 1")
+        return {setting: finite(values[setting], f"{what}, {name}") for setting in SETTINGS}
+
+    temperature = series(data.get("temperature_c"), "temperature_c")
+    if any(later <= earlier for earlier, later in zip(temperature, temperature[1:])):
+        raise InputError(f"{what}: temperature_c does not rise")
+    model = {"temperature_c": temperature, "va_v": series(data.get("va_v"), "va_v"), "vb_v": {}}
+    vb = data.get("vb_v")
+    if not isinstance(vb, dict) or sorted(vb) != list(SETTINGS):
+        raise InputError(f"{what}: vb_v needs the settings 0 and 1")
+    for setting in SETTINGS:
+        states = vb[setting] if isinstance(vb[setting], dict) else {}
+        model["vb_v"][setting] = {state: series(states.get(state), f"vb_v {setting} {state}")
+                                  for state in ("released", "tripped")}
+    lengths = {len(model["va_v"])} | {len(curve) for states in model["vb_v"].values() for curve in states.values()}
+    if lengths != {len(temperature)}:
+        raise InputError(f"{what}: the curves and temperature_c differ in length")
+    for name in ("trip_c", "release_c", "transistor_trip_c", "noise_c"):
+        model[name] = pair(name)
+    for name in ("vos_v", "noise_input_uv"):
+        model[name] = finite(data.get(name), f"{what}, {name}")
+    return model
+
+
+def read_models(folder, config):
+    if not folder.is_dir():
+        raise InputError(f"{folder / 'tt' / 'model.json'}: missing, the model bench has not run")
+    known = [corner["name"] for corner in config.corners]
+    found = {entry.name for entry in folder.iterdir() if entry.is_dir()}
+    if "tt" not in found:
+        raise InputError(f"{folder / 'tt' / 'model.json'}: missing, the model bench has not run at tt")
+    return {name: read_model(folder / name / "model.json", name) for name in known if name in found}
+
+
+def read_record(path, header):
+    """Comment lines and data rows of a CSV record written by make mc."""
+    comments, rows = [], []
+    for line in read_text(path).splitlines():
+        if line.startswith("#"):
+            if rows:
+                raise InputError(f"{path}: comment after the data")
+            comments.append(line.lstrip("#").strip())
+        elif line.strip():
+            rows.append(next(csv.reader([line])))
+    comment = " ".join(text for text in comments if text)
+    if not comment:
+        raise InputError(f"{path}: no comment lines naming the run")
+    if not rows or [field.strip() for field in rows[0]] != header:
+        raise InputError(f"{path}: header is not {','.join(header)}")
+    for index, fields in enumerate(rows[1:], start=1):
+        if len(fields) != len(header):
+            raise InputError(f"{path}: data line {index} has {len(fields)} fields")
+    return comment, rows[1:]
+
+
+def record_source(path, comment):
+    words = comment.lower()
+    found = [source for source, stem in (("schematic", "schematic"), ("extracted", "extract")) if stem in words]
+    if len(found) != 1:
+        raise InputError(f"{path}: the comment lines must say whether the run was on the schematic or extracted")
+    return found[0]
+
+
+def read_trips(path):
+    comment, rows = read_record(path, MC_HEADER)
+    source = record_source(path, comment)
+    if len(rows) != MC_SAMPLES:
+        raise InputError(f"{path}: {len(rows)} samples, expected {MC_SAMPLES}")
+    samples = [parse_number(fields[0], f"{path}, sample") for fields in rows]
+    if samples != [float(number) for number in range(1, MC_SAMPLES + 1)]:
+        raise InputError(f"{path}: samples are not numbered 1 to {MC_SAMPLES} in order")
+    trips = {setting: [parse_number(fields[1 + index], f"{path}, sample {fields[0]}")
+                       for fields in rows] for index, setting in enumerate(SETTINGS)}
+    return comment, source, trips
+
+
+def read_shares(path):
+    comment, rows = read_record(path, SHARES_HEADER)
+    shares = {}
+    for block, *values in rows:
+        block = block.strip()
+        if not block or block in shares:
+            raise InputError(f"{path}: block {block!r} is unnamed or given twice")
+        shares[block] = [parse_number(value, f"{path}, {block}") for value in values]
+    missing = [name for name in SHARE_TOTALS if name not in shares]
+    if missing or len(shares) == len(SHARE_TOTALS):
+        raise InputError(f"{path}: needs the blocks and the lines {', '.join(SHARE_TOTALS)}")
+    return comment, shares
+
+
+def read_pending(path):
+    items = []
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise InputError(f"{path}, line {number}: {key} has no reason")
+        items.append((key, reason.strip()))
+    return items
+
+
+def read_picture(path):
+    if not path.is_file() or path.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
+        raise InputError(f"{path}: missing or not a PNG")
+    return path
+
+
+# figures
+
+def worst(spec, lines):
+    """Measured line nearest its limit; the first of equals in file order."""
+    measured = [line for line in lines if line.value is not None]
+    if not measured:
+        return None
+
+    def margin(line):
+        margins = []
+        if "min" in spec:
+            margins.append(line.value - spec["min"])
+        if "max" in spec:
+            margins.append(spec["max"] - line.value)
+        return min(margins)
+
+    return min(measured, key=margin)
+
+
+def collect_figures(config, values, printed, report, report_path):
+    """Worst of every row, checked against the figures and the table of the same run."""
+    result = {}
+    for name, spec in config.specs.items():
+        lines = values.get(name, [])
+        line = worst(spec, lines)
+        recorded = report["figures"].get(f"spec.{name}")
+        if line is None and recorded is not None:
+            raise InputError(f"{report_path}: gives {name} = {recorded}, but the values hold none")
+        if line is not None:
+            if recorded is None:
+                raise InputError(f"{report_path}: gives no {name}, but the values hold {line.value} at {line.where}")
+            if not math.isclose(line.value, recorded, rel_tol=1e-6, abs_tol=1e-12):
+                raise InputError(f"{report_path}: gives {name} = {recorded}, the values {line.value} "
+                                 f"at {line.where}, so they come from different runs")
+            if printed and printed[name]["Where"] != line.where:
+                raise InputError(f"table.md puts the worst of {name} at {printed[name]['Where']}, "
+                                 f"the values at {line.where}")
+        status = printed[name]["Status"] if printed else ""
+        result[name] = Figure(spec, lines, line, status)
+    return result
+
+
+# text
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def with_unit(value, unit):
+    return f"{number(value)} {unit}".strip()
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    low, high = spec.get("min"), spec.get("max")
+    if unit == "flag" and low == 1 and high is None:
+        return "yes"
+    if unit == "count" and high == 0 and low is None:
+        return "none"
+    if low is not None and high is not None:
+        return f"{number(low)} to {with_unit(high, unit)}"
+    if high is not None:
+        return f"{with_unit(high, unit)} at most"
+    return f"{with_unit(low, unit)} at least"
+
+
+def value_text(value, unit):
+    if unit == "flag" and value in (0, 1):
+        return "yes" if value == 1 else "no"
+    if unit == "count":
+        return number(value)
+    return with_unit(value, unit)
+
+
+def run_text(config, line=None, bench=None):
+    text = f"signoff run {config.path}"
+    if bench:
+        text += f", bench {bench}"
+    if line is not None:
+        text += f", corner {line.corner}"
+        if line.settings:
+            text += f", {line.settings}"
+    return text
+
+
+def spread_text(figure):
+    unit = figure.spec.get("unit", "")
+    measured = [line.value for line in figure.lines if line.value is not None]
+    if not measured:
+        return ""
+    parts = []
+    if len(measured) > 1 and min(measured) == max(measured):
+        parts.append(f"{value_text(measured[0], unit)} in all {len(measured)} runs")
+    elif len(measured) > 1:
+        parts.append(f"{number(min(measured))} to {with_unit(max(measured), unit)} over {len(measured)} runs")
+    missing = len(figure.lines) - len(measured)
+    if missing:
+        parts.append(f"{missing} of {len(figure.lines)} runs not measured")
+    return ", ".join(parts)
+
+
+def figure_rows(config, figures, names):
+    rows = []
+    for name in names:
+        figure = figures[name]
+        about = figure.spec.get("about", name)
+        unit = figure.spec.get("unit", "")
+        line = figure.worst
+        if line is None:
+            rows.append([about, limit_text(figure.spec), "not measured", spread_text(figure), "none",
+                         run_text(config), figure.status])
+        else:
+            rows.append([about, limit_text(figure.spec), value_text(line.value, unit), spread_text(figure),
+                         line.source, run_text(config, line), figure.status])
+    return rows
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def corner_rows(config):
+    rows = []
+    for corner in config.corners:
+        rows.append([corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
+                     corner.get("res", "typical"), corner.get("cap", "typical"), corner.get("hbt", "typical")])
+    return rows
+
+
+def failed_items(config_path, report):
+    items = []
+    for check, result in report["checks"].items():
+        for item in result.get("items", []):
+            if item.get("status") in ("fail", "error"):
+                items.append(f"{config_path}, {check} {item.get('name')} ({item.get('status')}): {item.get('text')}")
+    return items
+
+
+def value_at(lines, corner):
+    for line in lines:
+        if line.corner == corner and not line.settings and line.value is not None:
+            return line.value
+    return None
+
+
+def fixed(value):
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return "not measured" if value is None else f"{round(value, 1) + 0.0:.1f}"
+
+
+def model_rows(models, values):
+    rows = []
+    for corner, model in models.items():
+        for setting in SETTINGS:
+            trip = model["trip_c"][setting]
+            transistor_trip = model["transistor_trip_c"][setting]
+            release = model["release_c"][setting]
+            sweep_trip = value_at(values.get(TRIP_ROWS[setting], []), corner)
+            hysteresis = value_at(values.get(HYST_ROWS[setting], []), corner)
+            transistor_release = None if sweep_trip is None or hysteresis is None else sweep_trip - hysteresis
+            release_error = None if transistor_release is None else release - transistor_release
+            rows.append([corner, setting, fixed(trip), fixed(transistor_trip), fixed(trip - transistor_trip),
+                         fixed(release), fixed(transistor_release), fixed(release_error)])
+    return rows
+
+
+def sources_of(values, rows):
+    found = sorted({line.source for row in rows for line in values.get(row, [])})
+    return " and ".join(found) if found else "not measured"
+
+
+def write_markdown(inputs, out):
+    main, core = inputs["main"], inputs["core"]
+    figures_main, figures_core = inputs["figures"], inputs["core_figures"]
+    models, values = inputs["models"], inputs["values"]
+    trip_run, trip_source, trips = inputs["trips"]
+    share_run, shares = inputs["shares"]
+    core_report = inputs["core_report"]
+    text = []
+
+    def put(*lines):
+        text.extend(lines)
+
+    put("<!-- Generated by make datasheet from doc/datasheet.py. Do not edit by hand. -->",
+        "# Bamvane thermal-shutdown macro", "")
+
+    put("## Function", "",
+        "Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, built from the "
+        "PDK's sg13_hv devices. A PTAT current from a dVBE core on npn13G2 arrays flows into an rppd "
+        "string and gives VB, which rises with temperature. A comparator with a PMOS input pair compares "
+        "the selected tap with VA, the base-emitter voltage of 16 diode-connected npn13G2 units, which "
+        "falls. The active-low flag TSD_N is asserted when the die rises past 125 C, or past 145 C with "
+        "RSEL high. On a trip the comparator steers an extra mirror leg into the string, which sets the "
+        "release 10 to 25 C below the trip. Because VB is a resistor ratio times dVBE, the sheet resistance "
+        "of rppd drops out of the trip. Every trip figure is untrimmed.", "")
+
+    put("## Ports", "", table(["port", "direction", "function"], PORTS), "",
+        "EN and RSEL are static 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. After EN rises "
+        "or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high "
+        "until then.", "")
+
+    put("## Operating conditions", "",
+        "The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The temperature sweeps are "
+        f"carried to 165 C. The sign-off ({main.path}) runs every row at the corners below. The sweeps set "
+        "their own temperature, and the other benches run at the temperature given here unless the row "
+        "names another.", "",
+        table(["corner", "MOS", "VDD (V)", "temperature (C)", "rppd", "MIM", "npn13G2"], corner_rows(main)), "")
+
+    put("## Sign-off", "",
+        f"The last run of `signoff run {main.path}` ended SIGNOFF {inputs['report']['verdict']}, and the last "
+        f"run of `signoff run {core.path}` ended SIGNOFF {core_report['verdict']}. Only a run that ends "
+        "SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the "
+        "extracted layout) and the run that made it. The worst value is the one nearest its limit.", "")
+
+    put("## Main figures", "", table(FIGURE_HEADER, figure_rows(main, figures_main, MAIN_ROWS)), "",
+        f"![Trip and release at each corner]({CORNER_PLOT})", "",
+        f"The plot shows the rising trip and the release (trip less hysteresis) at each corner, from "
+        f"signoff run {main.path} on the {sources_of(values, TRIP_ROWS.values())} netlist.", "")
+
+    others = [name for name, spec in main.specs.items() if name not in MAIN_ROWS and not spec.get("stretch")]
+    stretch = [name for name, spec in main.specs.items() if name not in MAIN_ROWS and spec.get("stretch")]
+    put("## Further rows", "", table(FIGURE_HEADER, figure_rows(main, figures_main, others)), "")
+    if stretch:
+        put("### Stretch goals", "", "Stretch rows are printed and gate nothing.", "",
+            table(FIGURE_HEADER, figure_rows(main, figures_main, stretch)), "")
+
+    tt = models["tt"]
+    put("## Trip model", "",
+        "The model predicts the trip and the release from VA, the voltage across R1, the string and mirror "
+        "ratios and the comparator offset, each taken from block simulations at the same corner. Its figures are set "
+        "beside those of the transistors. The transistors' trip is the one that the model bench simulates "
+        "at that corner, and their release is the rising trip less the hysteresis from bench sweep of the "
+        "same sign-off run. An error is the model less the transistors.", "",
+        f"The model figures come from {run_text(main, bench='model')} (source model) at the corner of each "
+        f"line, and the transistor figures from the same run on the {sources_of(values, TRIP_ROWS.values())} "
+        "netlist.", "",
+        table(["corner", "RSEL", "trip, model (C)", "trip, transistors (C)", "error (C)",
+               "release, model (C)", "release, transistors (C)", "error (C)"], model_rows(models, values)), "")
+
+    noise_rows = [[corner, f"{model['noise_c']['0']:.3f}", f"{model['noise_c']['1']:.3f}",
+                   f"{model['noise_input_uv']:.1f}", f"{model['vos_v'] * 1e3:.2f}"]
+                  for corner, model in models.items()]
+    put("The trip noise is an estimate from the comparator's .noise over 1 Hz to 10 kHz, referred to "
+        "temperature by the model. ngspice devices make no noise in a transient, so the noise is not "
+        "simulated on the trip itself. The comparator offset is the one the model used.", "",
+        table(["corner", "trip noise, RSEL low (C rms, estimate)", "trip noise, RSEL high (C rms, estimate)",
+               "comparator input noise (uV rms)", "comparator offset (mV)"], noise_rows), "",
+        f"![VB_sel and VA against temperature at tt]({VB_PLOT})", "",
+        f"The plot shows VA and VB_sel in both states for both RSEL settings at tt, from "
+        f"{run_text(main, bench='model')}, corner tt (source model). The model's trip at RSEL low is "
+        f"{tt['trip_c']['0']:.1f} C and its release {tt['release_c']['0']:.1f} C.", "")
+
+    put("### npn13G2 above 125 C", "",
+        "The npn13G2 model card is stated for -40 to 125 C and a VBE of 0.65 to 0.96 V. The Q2 units run "
+        "near 0.54 V and the sweeps reach 165 C, so every figure above 125 C rests on an extrapolation of "
+        "the card. The Gummel run of one unit (bench gummel, `make gummel`) checks the card there.", "")
+
+    sigma_limit = {setting: main.specs[name].get("max") for setting, name in (("0", "sigma_125"), ("1", "sigma_145"))}
+    mc_rows = []
+    for setting in SETTINGS:
+        count, mean, sigma, low, high = statistics(trips[setting])
+        mc_rows.append([setting, count, f"{mean:.2f}", f"{sigma:.2f}", f"{low:.2f} to {high:.2f}",
+                        f"{min(trips[setting]):.2f}", f"{max(trips[setting]):.2f}",
+                        "none" if sigma_limit[setting] is None else f"{number(sigma_limit[setting])} C at most"])
+    share_rows = [[BLOCKS.get(block, block), f"{sigma[0]:.2f}", f"{sigma[1]:.2f}",
+                   trip_source if block == "transistors" else "model"] for block, sigma in shares.items()]
+    put("## Mismatch", "",
+        f"The rising trip was simulated over {MC_SAMPLES} fixed mismatch seeds at tt on the {trip_source} "
+        f"netlist ({trip_run}). The "
+        "95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the "
+        "Wilson-Hilferty approximation. The limit on the sigma applies at tt.", "",
+        table(["RSEL", "samples", "mean (C)", "sigma (C)", "sigma, 95 % interval (C)", "lowest (C)",
+               "highest (C)", "limit on sigma"], mc_rows), "",
+        f"Each block's share of the trip sigma comes from the model with only that block mismatched "
+        f"({share_run}). The last line is the sigma of the transistors over the {MC_SAMPLES} seeds.", "",
+        table(["block", "share, RSEL low (C)", "share, RSEL high (C)", "source"], share_rows), "",
+        f"![Rising trips over {MC_SAMPLES} mismatch seeds]({MC_PLOT})", "")
+
+    area = core_report["figures"].get("tsd_core.area_um2")
+    area_text = (f"Its area from the layout is {area:,.0f} um2." if area is not None
+                 else "The run gives no area from the layout.")
+    check_rows = []
+    for check in ("drc", "lvs"):
+        result = core_report["checks"][check]
+        details = "; ".join(item.get("text", "") for item in result.get("items", [])) or "no item"
+        check_rows.append([check.upper(), result.get("status"), details])
+    core_figure = figures_core[CORE_ROW]
+    core_rows = []
+    for line in core_figure.lines:
+        core_rows.append([line.corner, "not measured" if line.value is None else value_text(line.value, line.unit),
+                          limit_text(core_figure.spec), line.source, run_text(core, line)])
+    picture = os.path.relpath(inputs["picture"], out)
+    put("## Drawn core", "",
+        "tsd_core, which holds the comparator, the sensing branches, the rppd string, the VA array and the "
+        f"hysteresis leg, is drawn in Magic. {area_text} Its configuration ({core.path}) runs the PDK's DRC, "
+        "LVS with netgen, the extraction and the rising trip at RSEL low on the extracted core beside the "
+        "bias core's schematic.", "",
+        table(["check", "status", "result"], check_rows), "",
+        table(["corner", core_figure.spec.get("about", CORE_ROW), "limit", "source", "run"], core_rows), "",
+        f"![Drawn core]({picture})", "")
+
+    put("## Open items", "", "The sign-off lists these items as open in signoff/pending.", "")
+    put(*([f"- `{key}`, {reason}" for key, reason in inputs["pending"]] or ["- none"]), "")
+    unmet = failed_items(main.path, inputs["report"]) + failed_items(core.path, core_report)
+    put("These checks failed or gave no value in the last runs.", "")
+    put(*([f"- {item}" for item in unmet] or ["- none"]), "")
+    return "\n".join(text)
+
+
+# plots
+
+def new_plot():
+    figure, axes = plt.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI, layout="constrained")
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.savefig(path, dpi=PLOT_DPI, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_vb_va(model, path):
+    figure, axes = new_plot()
+    temperature = model["temperature_c"]
+    axes.plot(temperature, model["va_v"], color="black", label="VA")
+    for setting, colour in zip(SETTINGS, ("tab:blue", "tab:red")):
+        curves = model["vb_v"][setting]
+        axes.plot(temperature, curves["released"], color=colour, label=f"VB_sel, RSEL={setting}, released")
+        axes.plot(temperature, curves["tripped"], color=colour, linestyle="--",
+                  label=f"VB_sel, RSEL={setting}, tripped")
+        for name, marker, offset in (("trip_c", "v", (6, -12)), ("release_c", "^", (-40, 6))):
+            celsius = model[name][setting]
+            level = float(numpy.interp(celsius, temperature, model["va_v"]))
+            axes.plot([celsius], [level], marker=marker, color=colour, markersize=7, linestyle="none")
+            axes.annotate(f"{celsius:.1f} C", (celsius, level), textcoords="offset points",
+                          xytext=offset, fontsize=7, color=colour)
+    axes.plot([], [], marker="v", color="grey", linestyle="none", label="trip")
+    axes.plot([], [], marker="^", color="grey", linestyle="none", label="release")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title("VA and VB_sel at tt, model", fontsize=10)
+    axes.legend(fontsize=7, loc="upper right")
+    save(figure, path)
+
+
+def plot_corners(config, figures, path):
+    figure, axes = new_plot()
+    names = [corner["name"] for corner in config.corners]
+    positions = range(len(names))
+    for setting, colour, offset in (("0", "tab:blue", -0.1), ("1", "tab:red", 0.1)):
+        spec = figures[TRIP_ROWS[setting]].spec
+        axes.axhspan(spec["min"], spec["max"], color=colour, alpha=0.08)
+        for position, name in zip(positions, names):
+            trip = value_at(figures[TRIP_ROWS[setting]].lines, name)
+            hysteresis = value_at(figures[HYST_ROWS[setting]].lines, name)
+            if trip is None:
+                continue
+            axes.plot([position + offset], [trip], marker="v", color=colour, linestyle="none",
+                      label=f"trip, RSEL={setting}" if position == 0 else None)
+            if hysteresis is not None:
+                axes.plot([position + offset] * 2, [trip - hysteresis, trip], color=colour, linewidth=1)
+                axes.plot([position + offset], [trip - hysteresis], marker="^", color=colour, linestyle="none",
+                          markerfacecolor="white", label=f"release, RSEL={setting}" if position == 0 else None)
+    axes.set_xticks(list(positions), names)
+    axes.set_ylabel("temperature (C)")
+    axes.set_title(f"Trip and release by corner, {config.path} (shaded: trip limits)", fontsize=10)
+    figure.legend(fontsize=7, loc="outside lower center", ncols=4)
+    save(figure, path)
+
+
+def plot_mc(trips, source, path):
+    figure, axes = new_plot()
+    for setting, colour in zip(SETTINGS, ("tab:blue", "tab:red")):
+        _, mean, sigma, _, _ = statistics(trips[setting])
+        # the trips come from 0.25 C sweep steps, so narrower bins only show that grid
+        edges = numpy.arange(math.floor(min(trips[setting]) * 2) / 2, max(trips[setting]) + 1.0, 0.5)
+        axes.hist(trips[setting], bins=edges, color=colour, alpha=0.6,
+                  label=f"RSEL={setting}: mean {mean:.2f} C, sigma {sigma:.2f} C")
+    axes.set_xlabel("rising trip (C)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"Rising trip over {MC_SAMPLES} mismatch seeds at tt, {source}", fontsize=10)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+# main
+
+def gather(root, build):
+    inputs, problems = {}, []
+
+    def load(key, reader, *arguments):
+        try:
+            inputs[key] = reader(*arguments)
+        except InputError as error:
+            problems.append(str(error))
+
+    load("main", read_config, root, MAIN_CONFIG)
+    load("core", read_config, root, CORE_CONFIG)
+    spec = build / "signoff" / "tsd" / "spec"
+    core_spec = build / "signoff" / "tsd_core" / "spec"
+    if "main" in inputs:
+        load("values", read_values, spec / "values.csv", inputs["main"])
+        load("table", read_table, spec / "table.md", inputs["main"])
+        load("models", read_models, spec / "model", inputs["main"])
+    if "core" in inputs:
+        load("core_values", read_values, core_spec / "values.csv", inputs["core"])
+    load("report", read_report, build / "signoff" / "tsd" / "report.json")
+    load("core_report", read_report, build / "signoff" / "tsd_core" / "report.json")
+    load("trips", read_trips, root / "doc" / "mc" / "trip_tt.csv")
+    load("shares", read_shares, root / "doc" / "mc" / "shares.csv")
+    load("pending", read_pending, root / "signoff" / "pending")
+    load("picture", read_picture, root / LAYOUT_PICTURE)
+
+    if "main" in inputs:
+        missing = [name for name in MAIN_ROWS if name not in inputs["main"].specs]
+        if missing:
+            problems.append(f"{root / MAIN_CONFIG}: no rows {', '.join(missing)}")
+    if "core" in inputs and CORE_ROW not in inputs["core"].specs:
+        problems.append(f"{root / CORE_CONFIG}: no row {CORE_ROW}")
+    if "core_report" in inputs:
+        for check in ("drc", "lvs"):
+            if not isinstance(inputs["core_report"]["checks"].get(check), dict):
+                problems.append(f"{build / 'signoff' / 'tsd_core' / 'report.json'}: no {check} check")
+    if {"main", "values", "table", "report"} <= inputs.keys():
+        try:
+            inputs["figures"] = collect_figures(inputs["main"], inputs["values"], inputs["table"], inputs["report"],
+                                        build / "signoff" / "tsd" / "report.json")
+        except InputError as error:
+            problems.append(str(error))
+    if {"core", "core_values", "core_report"} <= inputs.keys():
+        try:
+            inputs["core_figures"] = collect_figures(inputs["core"], inputs["core_values"], None, inputs["core_report"],
+                                             build / "signoff" / "tsd_core" / "report.json")
+        except InputError as error:
+            problems.append(str(error))
+        if not inputs["core_values"].get(CORE_ROW):
+            problems.append(f"{core_spec / 'values.csv'}: no {CORE_ROW}")
+    return inputs, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots.")
+    parser.add_argument("--root", type=Path, default=PROJECT, help="project folder with signoff/ and doc/")
+    parser.add_argument("--build", type=Path, help="folder holding the sign-off runs (default ROOT/build)")
+    parser.add_argument("--out", type=Path, help="folder for the datasheet and plots (default ROOT/doc)")
+    arguments = parser.parse_args(argv)
+    root = arguments.root
+    build = arguments.build or root / "build"
+    out = arguments.out or root / "doc"
+
+    inputs, problems = gather(root, build)
+    if problems:
+        print("datasheet: no datasheet written, because of these inputs:", file=sys.stderr)
+        for problem in problems:
+            print(f"  {problem}", file=sys.stderr)
+        return 1
+
+    out.mkdir(parents=True, exist_ok=True)
+    markdown = write_markdown(inputs, out)
+    plot_vb_va(inputs["models"]["tt"], out / VB_PLOT)
+    plot_corners(inputs["main"], inputs["figures"], out / CORNER_PLOT)
+    plot_mc(inputs["trips"][2], inputs["trips"][1], out / MC_PLOT)
+    (out / "datasheet.md").write_text(markdown + "\n")
+    print(f"datasheet: wrote {out / 'datasheet.md'}, {VB_PLOT}, {CORNER_PLOT} and {MC_PLOT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

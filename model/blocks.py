@@ -1,0 +1,347 @@
+"""Block runs of the model: the bias core, the mirror legs, the string, the VA array and the comparator.
+
+Each run is a short ngspice deck on the cells' own netlist at the corner's header. The mirror,
+the string and the VA array are copied out of tsd_core by instance name, so a run sees the
+drawn sizes and unit counts of the schematic.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas.wrdata import WaveError, read
+from model.tsd_model import COLD, HOT, ModelError
+
+STEP = 5.0
+COMPARATOR_TEMPERATURES = tuple(range(75, 166, 10))
+COMPARATOR_WINDOW_V = 0.03
+COMPARATOR_STEP_V = 2e-5
+NOISE_START_HZ, NOISE_STOP_HZ = 1.0, 1e4
+TIMEOUT_S = 900
+PTAT_V_PER_K = 3.0403e-4
+RUNNING = (0.95, 1.2)
+
+# instance names copied out of tsd_core
+STRING = r"xr1|xrs"
+MIRROR = r"xmp2|xmpc2|xmps|xmpsc|xmpd|xmpdc|xmph|xmphc"
+VA_ARRAY = r"xqa"
+
+OPTIONS = """set wr_singlescale
+set wr_vecnames
+option numdgt=8
+option rshunt=1e11"""
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, cell):
+    """Body lines of one .subckt, without its header and .ends."""
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ModelError(f"{len(starts)} definitions of {cell} in the netlist")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            return body
+        body.append(line)
+    raise ModelError(f"{cell} has no .ends")
+
+
+def extract(text, names, ports, new_name, cell="tsd_core"):
+    """A subcircuit of the instances of cell whose names (less any [n]) match names, with cell's .params."""
+    pattern = re.compile(rf"^(?:{names})(?:\[\d+\])?$", re.IGNORECASE)
+    body = subcircuit(text, cell)
+    params = [line for line in body if line.strip().lower().startswith(".param")]
+    devices = [line for line in body if line.split() and pattern.match(line.split()[0])]
+    found = {pattern.match(line.split()[0]) and re.sub(r"\[\d+\]$", "", line.split()[0].lower())
+             for line in devices}
+    wanted = set(names.split("|"))
+    if found != wanted:
+        missing = ", ".join(sorted(wanted - found)) or "none"
+        raise ModelError(f"{new_name}: instances missing from {cell}: {missing}")
+    nets = {net.upper() for line in devices for net in line.split()[1:4]}
+    for port in ports:
+        if port.upper() not in nets:
+            raise ModelError(f"{new_name}: no device of {cell} touches {port}")
+    return "\n".join([f".subckt {new_name} {' '.join(ports)}"] + params + devices + [f".ends {new_name}"])
+
+
+def pwl(temperatures, values):
+    pairs = ", ".join(f"{t:g}, {v:.9g}" for t, v in zip(temperatures, values))
+    return f"pwl(temper, {pairs})"
+
+
+def simulate(folder, name, text):
+    """Runs one deck; any error line, a crash or a time-out is a failed block run."""
+    folder = Path(folder)
+    (folder / name).write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ModelError(f"ngspice did not run {name}: {error}")
+    log = result.stdout + result.stderr
+    (folder / (Path(name).stem + ".log")).write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation(s) aborted" in line]
+    if result.returncode or errors:
+        raise ModelError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {result.returncode}'}")
+
+
+def columns(path, names):
+    try:
+        data = read(path)
+    except WaveError as error:
+        raise ModelError(str(error)) from None
+    for name in names:
+        if name not in data:
+            raise ModelError(f"{Path(path).name}: no column {name}")
+    return {name: np.array(data[name]) for name in names}
+
+
+def sweep_line():
+    return f"dc temp {COLD:g} {HOT:g} {STEP:g}"
+
+
+def grid():
+    return np.arange(COLD, HOT + STEP / 2, STEP)
+
+
+def check_grid(temperatures, name):
+    if len(temperatures) != len(grid()) or np.max(np.abs(temperatures - grid())) > 1e-6:
+        raise ModelError(f"{name}: the sweep does not run from {COLD:g} to {HOT:g} C in {STEP:g} C steps")
+
+
+def bias(folder, header, netlist):
+    """The bias core with its reference leg: V(E2), the reference and emitter currents, and the
+    bias lines and leg voltages that the other block runs are held at."""
+    deck = f"""model block run, bias core
+.include {header}
+.include {netlist}
+vdd VDD 0 {{vdd}}
+ven ENS 0 {{vdd}}
+ren ENS EN 1k
+xbias VDD 0 EN VPB_BIAS VPC STARTUP E2_BIAS tsd_bias
+xcore VDD 0 EN 0 VPB VPC STARTUP E2 TSD_N tsd_core
+vreference VPB VPB_BIAS 0
+vemitter E2_BIAS E2 0
+cload TSD_N 0 100f
+.nodeset v(vpb)={{vdd-0.95}} v(vpc)={{vdd-1.35}} v(xbias.x1)=1.3 v(xbias.vbn)=0.6
++ v(xbias.vnb)=0.7 v(startup)=0
+.control
+{OPTIONS}
+option temp=27
+op
+{sweep_line()}
+let v_r1 = v(e2)
+let reference = i(vreference)
+let emitter = i(vemitter)
+let vpb = v(vdd) - v(vpb)
+let vpc = v(vdd) - v(vpc)
+let vb = v(xcore.vb)
+let va = v(xcore.va)
+let t1 = v(xcore.t1)
+wrdata bias.txt v_r1 reference emitter vpb vpc vb va t1
+.endc
+.end
+"""
+    simulate(folder, "bias.sp", deck)
+    names = ("temp-sweep", "v_r1", "reference", "emitter", "vpb", "vpc", "vb", "va", "t1")
+    data = columns(Path(folder) / "bias.txt", names)
+    temperatures = data["temp-sweep"]
+    check_grid(temperatures, "bias")
+    running = data["v_r1"] / (PTAT_V_PER_K * (temperatures + 273.15))
+    if np.any(running < RUNNING[0]) or np.any(running > RUNNING[1]):
+        worst = temperatures[np.argmax(np.abs(running - 1))]
+        raise ModelError(f"bias: the core is off its running point at {worst:g} C")
+    if np.any(data["emitter"] <= 0) or np.any(data["reference"] <= 0):
+        raise ModelError("bias: a leg current is not positive")
+    return {"temperature_c": temperatures, "v_r1": data["v_r1"],
+            "leakage": data["reference"] / data["emitter"] - 1,
+            "reference_a": data["reference"], "vpb_v": data["vpb"], "vpc_v": data["vpc"],
+            "vb_v": data["vb"], "va_v": data["va"], "t1_v": data["t1"]}
+
+
+def string(folder, header, text, current):
+    """R1, the whole string and the string below T1, each with the same current."""
+    deck = f"""model block run, string
+.include {header}
+{extract(text, STRING, ["E2", "VB", "T1", "VSS"], "model_string")}
+x1 E2 VB T1 0 model_string
+itop 0 VB {current:.6g}
+ir1 0 E2 {current:.6g}
+.control
+{OPTIONS}
+{sweep_line()}
+let top = v(vb)
+let tap = v(t1)
+let r1 = v(e2)
+wrdata string.txt top tap r1
+.endc
+.end
+"""
+    simulate(folder, "string.sp", deck)
+    data = columns(Path(folder) / "string.txt", ("temp-sweep", "top", "tap", "r1"))
+    check_grid(data["temp-sweep"], "string")
+    return {"temperature_c": data["temp-sweep"], "r0": data["top"] / data["r1"], "r1": data["tap"] / data["r1"],
+            "r1_ohm": data["r1"] / current}
+
+
+def mirror(folder, header, text, vdd, bias_run):
+    """Leg currents over the reference leg's, the reference carrying the bias core's current and
+    each leg's drain held where the bias core puts it."""
+    temperatures = bias_run["temperature_c"]
+    deck = f"""model block run, mirror legs
+.include {header}
+{extract(text, MIRROR, ["VDD", "VPB", "VPC", "VB", "VA", "CH"], "model_mirror")}
+vdd VDD 0 {vdd:.6g}
+x1 VDD VPB VPC VB VA CH model_mirror
+breference VPB 0 i = {pwl(temperatures, bias_run["reference_a"])}
+bcascode VPC 0 v = {pwl(temperatures, vdd - bias_run["vpc_v"])}
+vsense VB SENSE_HOLD 0
+bsense SENSE_HOLD 0 v = {pwl(temperatures, bias_run["vb_v"])}
+vdiode VA DIODE_HOLD 0
+bdiode DIODE_HOLD 0 v = {pwl(temperatures, bias_run["va_v"])}
+vhysteresis CH HYSTERESIS_HOLD 0
+bhysteresis HYSTERESIS_HOLD 0 v = {pwl(temperatures, bias_run["t1_v"])}
+.control
+{OPTIONS}
+{sweep_line()}
+let sense = i(vsense)
+let diode = i(vdiode)
+let hysteresis = i(vhysteresis)
+wrdata mirror.txt sense diode hysteresis
+.endc
+.end
+"""
+    simulate(folder, "mirror.sp", deck)
+    data = columns(Path(folder) / "mirror.txt", ("temp-sweep", "sense", "diode", "hysteresis"))
+    check_grid(data["temp-sweep"], "mirror")
+    reference = bias_run["reference_a"]
+    return {"temperature_c": data["temp-sweep"], "m": data["sense"] / reference,
+            "m_d": data["diode"] / reference, "m_h": data["hysteresis"] / reference}
+
+
+def va_array(folder, header, text, bias_run, mirror_run):
+    """VA at the diode leg's current, the reference current times m_D."""
+    temperatures = bias_run["temperature_c"]
+    current = bias_run["reference_a"] * mirror_run["m_d"]
+    deck = f"""model block run, VA array
+.include {header}
+{extract(text, VA_ARRAY, ["VA", "VSS"], "model_va")}
+x1 VA 0 model_va
+bdiode 0 VA i = {pwl(temperatures, current)}
+.control
+{OPTIONS}
+{sweep_line()}
+let va = v(va)
+wrdata va.txt va
+.endc
+.end
+"""
+    simulate(folder, "va.sp", deck)
+    data = columns(Path(folder) / "va.txt", ("temp-sweep", "va"))
+    check_grid(data["temp-sweep"], "va")
+    return {"temperature_c": data["temp-sweep"], "va": data["va"], "current_a": current}
+
+
+def comparator_bench(header, netlist, vdd):
+    return f""".include {header}
+.include {netlist}
+vdd VDD 0 {vdd:.6g}
+vpb VPB 0 {vdd:.6g}
+vpc VPC 0 {vdd:.6g}
+vinn INN 0 0
+vinp INP 0 0 ac 1
+x1 VDD 0 0 INP INN VPB VPC OUT tsd_comp
+cout OUT 0 20f
+"""
+
+
+def bias_lines(bias_run, vdd, celsius):
+    temperatures = bias_run["temperature_c"]
+    return (vdd - float(np.interp(celsius, temperatures, bias_run["vpb_v"])),
+            vdd - float(np.interp(celsius, temperatures, bias_run["vpc_v"])))
+
+
+def comparator(folder, header, netlist, vdd, bias_run, va):
+    """Switching point INP - INN over temperature, at INN = VA and the bias core's bias lines."""
+    steps = []
+    for celsius in COMPARATOR_TEMPERATURES:
+        vpb, vpc = bias_lines(bias_run, vdd, celsius)
+        inn = float(va(celsius))
+        steps.append(f"""option temp={celsius}
+alter vpb dc={vpb:.6g}
+alter vpc dc={vpc:.6g}
+alter vinn dc={inn:.6g}
+dc vinp {inn - COMPARATOR_WINDOW_V:.6g} {inn + COMPARATOR_WINDOW_V:.6g} {COMPARATOR_STEP_V:g}
+let input = v(inp) - v(inn)
+let out = v(out)
+wrdata comparator_{celsius}.txt input out""")
+    deck = "model block run, comparator\n" + comparator_bench(header, netlist, vdd) + f""".control
+{OPTIONS}
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    simulate(folder, "comparator.sp", deck)
+    switching = []
+    for celsius in COMPARATOR_TEMPERATURES:
+        data = columns(Path(folder) / f"comparator_{celsius}.txt", ("input", "out"))
+        switching.append(switching_point(data["input"], data["out"], vdd, f"comparator at {celsius} C"))
+    return {"temperature_c": np.array(COMPARATOR_TEMPERATURES, dtype=float), "v_sw": np.array(switching)}
+
+
+def switching_point(inputs, outputs, vdd, name):
+    """Input where the output rises through mid-supply, once, with both rails reached."""
+    half = vdd / 2
+    if outputs[0] > 0.1 * vdd or outputs[-1] < 0.9 * vdd:
+        raise ModelError(f"{name}: the output does not swing from low to high across the window")
+    above = outputs > half
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(rises) != 1 or len(falls):
+        raise ModelError(f"{name}: the output crosses mid-supply {len(rises) + len(falls)} times")
+    index = rises[0]
+    share = (half - outputs[index]) / (outputs[index + 1] - outputs[index])
+    return float(inputs[index] + share * (inputs[index + 1] - inputs[index]))
+
+
+def comparator_noise(folder, name, header, netlist, vdd, bias_run, va, v_sw, celsius):
+    """Rms input noise of the comparator over 1 Hz to 10 kHz, biased at its switching point.
+    KLU breaks .noise, so this run goes back to the sparse solver."""
+    vpb, vpc = bias_lines(bias_run, vdd, celsius)
+    inn = float(va(celsius))
+    deck = "model block run, comparator noise\n" + comparator_bench(header, netlist, vdd) + f""".option sparse
+.control
+{OPTIONS}
+option temp={celsius:.4f}
+alter vpb dc={vpb:.6g}
+alter vpc dc={vpc:.6g}
+alter vinn dc={inn:.6g}
+alter vinp dc={inn + v_sw:.6g}
+noise v(out) vinp dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}
+setplot noise2
+let input_noise = inoise_total
+let output_noise = onoise_total
+wrdata {name}.txt input_noise output_noise
+.endc
+.end
+"""
+    simulate(folder, f"{name}.sp", deck)
+    data = columns(Path(folder) / f"{name}.txt", ("input_noise", "output_noise"))
+    value = float(data["input_noise"][-1])
+    if not np.isfinite(value) or value <= 0:
+        raise ModelError("noise: the comparator's input noise is not a positive number")
+    return value

@@ -1,0 +1,1 @@
+include = "signoff/tsd_core.limits.toml"

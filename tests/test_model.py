@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.bench import trip_deck, trip_error
+from model.tsd_model import Model, ModelError
+
+KELVIN = 273.15
+TEMPERATURES = np.arange(-40.0, 166.0, 5.0)
+PTAT = 3.04e-4
+# rppd body coefficients of the kit's card
+TC1, TC2 = 170e-6, 0.4e-6
+
+
+def va(celsius):
+    return 0.59 - 1.8e-3 * (celsius - 27)
+
+
+def synthetic(r0=3.4, r1=2.9, m_h=0.2, v_sw=0.0, leakage=0.0, r_scale=None):
+    """Blocks with straight-line curves, so each crossing has a closed form."""
+    t = TEMPERATURES
+    scale = np.ones_like(t) if r_scale is None else r_scale(t)
+    flat = np.ones_like(t)
+    return {
+        "bias": {"temperature_c": t, "v_r1": PTAT * (t + KELVIN), "leakage": leakage * flat},
+        "mirror": {"temperature_c": t, "m": flat, "m_h": m_h * flat},
+        "string": {"temperature_c": t, "r0": r0 * scale, "r1": r1 * scale},
+        "va": {"temperature_c": t, "va": va(t)},
+        "comparator": {"temperature_c": t, "v_sw": v_sw * flat},
+    }
+
+
+def closed_form(gain, v_sw=0.0):
+    """gain * PTAT * (T + 273.15) - v_sw = 0.59 - 1.8e-3 (T - 27)."""
+    return (0.59 + 1.8e-3 * 27 + v_sw - gain * PTAT * KELVIN) / (gain * PTAT + 1.8e-3)
+
+
+def test_known_trip_and_release():
+    model = Model(synthetic())
+    assert model.trip(0) == pytest.approx(closed_form(3.4), abs=0.01)
+    assert model.trip(1) == pytest.approx(closed_form(2.9), abs=0.01)
+    assert model.release(0) == pytest.approx(closed_form(3.4 + 0.2 * 2.9), abs=0.01)
+    assert model.release(1) == pytest.approx(closed_form(2.9 * 1.2), abs=0.01)
+    assert model.release(0) < model.trip(0) - 10
+
+
+def test_switching_point_moves_the_trip_up():
+    base = Model(synthetic()).trip(0)
+    shifted = Model(synthetic(v_sw=2e-3)).trip(0)
+    assert shifted == pytest.approx(closed_form(3.4, 2e-3), abs=0.01)
+    assert shifted - base == pytest.approx(2e-3 / (3.4 * PTAT + 1.8e-3), abs=0.01)
+
+
+def test_leakage_raises_vb():
+    base = Model(synthetic()).trip(0)
+    leaky = Model(synthetic(leakage=0.02)).trip(0)
+    assert leaky == pytest.approx(closed_form(3.4 * 1.02), abs=0.01)
+    assert leaky < base - 2
+
+
+def test_constant_r1_form_is_off_and_the_model_is_not():
+    """rppd's tc1 makes the reference current times a constant R1 fall behind the string's own
+    resistance, so that form reads VB low and trips late."""
+    truth = closed_form(2.9)
+    model = Model(synthetic())
+    constant_r1 = Model(synthetic(r_scale=lambda t: 1 / (1 + TC1 * (t - 27) + TC2 * (t - 27) ** 2)))
+    assert model.trip(1) == pytest.approx(truth, abs=0.05)
+    assert constant_r1.trip(1) - truth > 3
+
+
+def test_noise_over_slope():
+    model = Model(synthetic())
+    slope = 3.4 * PTAT + 1.8e-3
+    assert model.noise(0, 30e-6) == pytest.approx(30e-6 / slope, rel=1e-3)
+    with pytest.raises(ModelError):
+        model.noise(0, float("nan"))
+
+
+def test_missing_block_fails():
+    data = synthetic()
+    del data["comparator"]
+    with pytest.raises(ModelError, match="comparator"):
+        Model(data)
+
+
+def test_garbled_curve_fails():
+    data = synthetic()
+    data["va"]["va"] = np.array(data["va"]["va"])
+    data["va"]["va"][3] = math.nan
+    with pytest.raises(ModelError, match="not a number"):
+        Model(data)
+    data = synthetic()
+    data["string"]["temperature_c"] = data["string"]["temperature_c"][::-1]
+    with pytest.raises(ModelError, match="rise"):
+        Model(data)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ModelError, match="0 crossings"):
+        Model(synthetic(r0=0.1)).trip(0)
+
+
+def test_worse_setting_in_both_orders():
+    measured = {0: 125.0, 1: 145.0}
+    assert trip_error({"trip0_c": 126.5, "trip1_c": 144.8}, measured) == pytest.approx(1.5)
+    assert trip_error({"trip0_c": 125.2, "trip1_c": 143.5}, measured) == pytest.approx(1.5)
+
+
+def test_switching_point():
+    inputs = np.linspace(-1e-3, 1e-3, 201)
+    outputs = np.clip((inputs - 2e-4) * 1e5 + 1.65, 0, 3.3)
+    assert blocks.switching_point(inputs, outputs, 3.3, "case") == pytest.approx(2e-4, abs=1e-7)
+    with pytest.raises(ModelError, match="swing"):
+        blocks.switching_point(inputs, outputs[::-1], 3.3, "case")
+    with pytest.raises(ModelError, match="swing"):
+        blocks.switching_point(inputs, np.full_like(inputs, 1.65), 3.3, "case")
+
+
+NETLIST = """.subckt tsd_core VDD VSS VB T1 E2
+.param w_hysteresis=3u
+XRS[1] VB T1 VSS rppd w=1u l=7u
+XRS[0] T1 VSS VSS rppd w=1u l=7u
+XR1[0] E2 VSS VSS rppd w=1u l=7u
+XMOTHER VB VB VSS VSS sg13_hv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_extract_copies_only_the_named_units():
+    text = blocks.extract(NETLIST, blocks.STRING, ["E2", "VB", "T1", "VSS"], "model_string")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt model_string E2 VB T1 VSS"
+    assert sum(line.startswith("XR") for line in lines) == 3
+    assert ".param w_hysteresis=3u" in lines
+    assert "XMOTHER" not in text
+
+
+def test_extract_fails_on_a_missing_unit_or_port():
+    with pytest.raises(ModelError, match="xqa"):
+        blocks.extract(NETLIST, blocks.VA_ARRAY, ["VA", "VSS"], "model_va")
+    with pytest.raises(ModelError, match="CH"):
+        blocks.extract(NETLIST, blocks.STRING, ["E2", "VB", "CH"], "model_string")
+    with pytest.raises(ModelError, match="definitions"):
+        blocks.extract("* nothing\n", blocks.STRING, ["E2"], "model_string")
+
+
+def test_trip_deck_takes_the_corner_netlist():
+    deck = trip_deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any("build/netlist" in line for line in deck)
+    assert any(line.endswith("benches/trip_sweeps.inc") and line.split()[1].startswith("/") for line in deck)

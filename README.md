@@ -42,44 +42,77 @@ moment the core runs, while VA and VB settle, so TSD_N reads high until then.
 
 ## Results
 
-The schematic columns come from the last CI run of `signoff run signoff/tsd.toml`, at the five
+The schematic columns come from `signoff run signoff/tsd.toml` (the CI run), at the five
 corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv (ff,
 2.7 V) and slow_highv (ss, 3.6 V). The start-up rows run at -40, 27 and 165 C at every corner.
-The extracted column comes from the same CI run of `signoff run signoff/tsd_core.toml`, where
-bench trip simulates the extracted core beside the bias core's schematic at its three corners
-(tt, slow, fast).
+The model column comes from bench model in the same run, and the block shares of the 200-seed
+row from `make mc` (doc/corners.rst). The extracted column comes from `signoff run
+signoff/tsd_core.toml` in CI, where bench trip simulates the extracted core beside the bias
+core's schematic at its three corners (tt, slow, fast).
 
-| figure | limit | schematic, tt | schematic, all corners | extracted core, tt / slow / fast |
-|---|---|---|---|---|
-| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 125.4 / 128.1 / 123.6 C |
-| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 146.1 / 148.4 / 144.9 C (printed, no row) |
-| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run |
-| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run |
-| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.09 C / 0.84 C | typical only | not run |
-| trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run |
-| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | not run |
-| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run |
-| supply current with EN low, 27 C | 0.1 uA at most | 3.4e-5 uA (0.015 uA at 150 C) | typical only | not run |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 4.4 us | 8.4 us at most | not run |
-| TSD_N valid after EN rises | 20 us at most | 0, 0, 7.8 us | 10.3 us at most | not run |
-| bias core within 2 % after ramp or EN | 20 us at most | 2.7, 2.5, 0.5 us | 7.8 us at most | not run |
-| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | not run |
-| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.82 V | 0.83 V at most | not run |
-| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run |
-| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, no glitch | high, no glitch | not run |
-| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run |
-| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.1 uA | typical only | not run |
-| EN at 0.3 VDD stops the macro | yes | yes | yes | not run |
-| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run |
+| figure | limit | schematic, tt | schematic, all corners | extracted core, tt / slow / fast | model, tt / all corners |
+|---|---|---|---|---|---|
+| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 125.4 / 128.1 / 123.6 C | 125.3 C / 123.6 to 128.0 C |
+| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 146.1 / 148.4 / 144.9 C (printed, no row) | 146.2 C / 145.0 to 148.3 C |
+| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
+| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
+| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.09 C / 0.84 C | typical only | not run | in the 200-seed row |
+| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.32 C / 1.04 C | typical only | not run | 1.34 C / 1.06 C, block shares in quadrature over 100 seeds |
+| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
+| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
+| trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
+| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | not run | not modelled |
+| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
+| supply current with EN low, 27 C | 0.1 uA at most | 3.4e-5 uA (0.015 uA at 150 C) | typical only | not run | not modelled |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 4.4 us | 8.4 us at most | not run | not modelled |
+| TSD_N valid after EN rises | 20 us at most | 0, 0, 7.8 us | 10.3 us at most | not run | not modelled |
+| bias core within 2 % after ramp or EN | 20 us at most | 2.7, 2.5, 0.5 us | 7.8 us at most | not run | not modelled |
+| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | not run | not modelled |
+| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.82 V | 0.83 V at most | not run | not modelled |
+| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run | not modelled |
+| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, no glitch | high, no glitch | not run | not modelled |
+| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch | no glitch | no glitch | not run | not modelled |
+| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run | not modelled |
+| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.1 uA | typical only | not run | not modelled |
+| EN at 0.3 VDD stops the macro | yes | yes | yes | not run | not modelled |
+| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run | not modelled |
 
-The specification asks for every trip row on the extracted core. The drawn core meets its own
-row there, but signoff/tsd.toml still simulates the core's schematic: with the extracted core in
-every row, the .dc temp sweeps stalled at the hysteresis jump in one corner of each full run and
-in 4 of the 30 mismatch samples (doc/design_notes.rst, "DC sweeps stopped at the hysteresis jump
-on the extracted core"). That, the 200-seed mismatch run, the model's agreement with the
-transistors, the shallow supply dip and slow input ramps stand in `signoff/pending`, which
-`make test` prints. The verdict of the main configuration is SIGNOFF OPEN and that of the drawn
-core SIGNOFF PASS, so the macro as a whole is not signed off yet.
+Both configurations end SIGNOFF PASS. The main one is of kind models, as locked, and simulates
+the schematics, while the drawn core's own configuration holds DRC, LVS and its trip row on the
+extracted core. The specification also asks for every trip row on the extracted core, and that
+stays open in `signoff/pending`, which `make test` prints: with the extracted core in every row,
+the .dc temp sweeps stalled at the hysteresis jump in one corner of each full run and in 4 of
+the 30 mismatch samples (doc/design_notes.rst, "DC sweeps stopped at the hysteresis jump on the
+extracted core"). Slow input ramps on EN and RSEL stand there too.
+
+## Model
+
+`model/tsd_model.py` predicts the trip and the release from curves that short block simulations
+give at the same corner. The comparator sees
+
+    VB_sel = m r (1 + lambda) V_R1            released
+    VB_sel = (m r + m_H r_T1) (1 + lambda) V_R1   tripped
+
+against VA, and it switches where VB_sel + Vos = VA. The rising trip and the falling release are
+found with brentq between -40 and 165 C. Because r is a ratio of rppd units taken from the string's
+own run over temperature, rppd's tc1 cancels, which a constant R1 would not (DR4, where that form
+is more than 3 C off).
+
+| quantity | block run (`model/blocks.py`) |
+|---|---|
+| V_R1(T), lambda(T) | bias core: tsd_bias with tsd_core, ammeters on VPB and E2 between the blocks; lambda is the reference current over Q2's emitter current less one (2.2 % at 146 C, tt) |
+| m, m_H | mirror legs copied out of tsd_core, the reference leg fed with the bias core's current and every drain held where the bias core puts it |
+| r, r_T1 | the string and R1 copied out of tsd_core, each fed with the same current |
+| VA(T) | the VA array copied out of tsd_core, fed with m_D times the reference current |
+| Vos | tsd_comp at the bias core's VPB and VPC, INN at VA, INP swept through the switching point at 75 to 165 C |
+| noise | tsd_comp's .noise at its switching point, 1 Hz to 10 kHz, on the sparse solver, divided by the slope of VB_sel - VA at the trip |
+
+Bench model (`python3 -m model.bench`) runs the block runs, the model, and bench trip's own deck on
+the transistors at the same corner, and prints the model's figures beside trip_err_c, the error of
+the rising trip at the worse RSEL setting. The noise figure is an estimate: ngspice devices make
+no noise in a transient. `make mc` reruns the block runs with the kit's mismatch sections over
+fixed seeds (`model/shares.py`), and a block's share of the trip sigma is the sigma of the
+model's trip with only that block mismatched.
 
 ## Drawn core
 
@@ -115,10 +148,15 @@ make test    # draws the core, unit tests and rule scripts, signoff run on every
 ```
 
 `make corners CORNER=slow` repeats the sweep at one corner (tt, slow, fast, fast_lowv,
-slow_highv). `make mc` runs bench trip on the schematics over 200 fixed mismatch seeds at tt and prints the mean,
-the sigma with its 95 % interval and the extreme samples. `make pex` extracts the core and runs
-bench trip on it at tt. `make crossings` runs the benches at the crossings of the ranges
-(doc/corners.rst), and `make gummel` records the unit npn13G2 Gummel run.
+slow_highv). `make model` runs bench model at tt, or at `CORNER=`, and prints the model's trips,
+releases, hysteresis, noise estimate and its error against the transistors. `make mc` runs bench
+trip on the schematics over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
+95 % interval and the extreme samples, then each block's share of the sigma from the model; both
+records are written to `doc/mc/`. `make datasheet` writes `doc/datasheet.md` and its plots from
+the last sign-off runs (it starts them where `build/` has none), the model's records and
+`doc/mc/`. `make pex` extracts the core and runs bench trip on it at tt. `make crossings` runs the
+benches at the crossings of the ranges (doc/corners.rst), and `make gummel` records the unit
+npn13G2 Gummel run.
 
 ## Tools
 
@@ -129,7 +167,7 @@ bench trip on it at tt. `make crossings` runs the benches at the crossings of th
 | Magic 8.3 | draws the core from `layout/tsd_core.tcl` |
 | ngspice 45 | every bench |
 | signoff | the project's sign-off: `signoff run signoff/tsd.toml`; only a last line of SIGNOFF PASS is signed off |
-| Python 3 with numpy, pytest and klayout | measurement scripts under `meas/`, the layout's EXTBlock step and rule scripts, and their tests |
+| Python 3 with numpy, scipy, matplotlib, pytest and klayout | measurement scripts under `meas/`, the model under `model/`, the datasheet and its plots, the layout's EXTBlock step and rule scripts, and their tests |
 | make, rsync | the targets above and the copy of the locked limits |
 
 `.ci/run` installs the Python packages and make, sets an empty home and calls `make test`.
@@ -142,7 +180,8 @@ bench trip on it at tt. `make crossings` runs the benches at the crossings of th
 | `netlist/tsd_top.spice` | the top level, written by hand |
 | `benches/` | ngspice decks: sweep, trip, trip_leak, step, idd, startup, startup_band, gummel; the crossings configuration |
 | `meas/` | the measurement scripts that the benches call, and the bias-loop bench |
+| `model/` | the trip model, its block runs, bench model and the mismatch shares |
 | `layout/` | the core's Magic script, the EXTBlock step and the rule scripts |
 | `signoff/` | the configurations of the macro and of the drawn core, their locked limits and the open items (`pending`) |
-| `doc/` | design notes, the design review, corners and mismatch, the picture of the drawn core and its generator |
+| `doc/` | design notes, the design review, corners and mismatch, the datasheet with its generator and plots, the mismatch records (`doc/mc/`), the picture of the drawn core and its generator |
 | `tests/` | unit tests of the measurement scripts, their inputs and the planted faults |
