@@ -1,20 +1,12 @@
-import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    db = None
+import rules
+from rules import db, fail
 
 GATPOLY, SALBLOCK, EXTBLOCK = (5, 0), (28, 0), (111, 0)
 GROWTH = 0.18
 # notches under twice this between the heads of a row would break EXTB.b
 CLOSING = 0.16
-
-
-def fail(message):
-    print(f"extblock.py: {message}", file=sys.stderr)
-    sys.exit(2)
 
 
 def shapes(layout, cell, pair):
@@ -25,17 +17,8 @@ def shapes(layout, cell, pair):
 def main(argv):
     if len(argv) != 3:
         fail("usage: extblock.py IN.gds OUT.gds")
-    if db is None:
-        fail("the klayout Python module is not installed")
     source, target = argv[1], argv[2]
-    if not os.path.isfile(source):
-        fail(f"no such file: {source}")
-
-    layout = db.Layout()
-    try:
-        layout.read(source)
-    except Exception as error:
-        fail(f"cannot read {source}: {error}")
+    layout = rules.read(source)
 
     resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
     if not resistors:

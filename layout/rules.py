@@ -13,20 +13,25 @@ def fail(message):
     sys.exit(2)
 
 
-def load(argv, usage):
-    if len(argv) != 3:
-        fail(f"usage: {usage} GDS TOPCELL")
+def read(path):
+    """A GDS file read into a new layout; a missing module or file, or a bad read, fails."""
     if db is None:
         fail("the klayout Python module is not installed")
-    path, top = argv[1], argv[2]
     if not os.path.isfile(path):
         fail(f"no such file: {path}")
-
     layout = db.Layout()
     try:
         layout.read(path)
     except Exception as error:
         fail(f"cannot read {path}: {error}")
+    return layout
+
+
+def load(argv, usage):
+    if len(argv) != 3:
+        fail(f"usage: {usage} GDS TOPCELL")
+    path, top = argv[1], argv[2]
+    layout = read(path)
 
     cell = layout.cell(top)
     if cell is None:
