@@ -147,5 +147,7 @@ core's pair dominates.
      - 1.04 C
 
 Both sigmas lie under the 1.8 C at which the dominant array would have been enlarged. The
-200-seed trips ran as the first steps of ``make mc J=5``; the shares ran by the recipe's last two
-commands after it, with the model bench at tt (``signoff sim signoff/tsd.toml model --corner tt``).
+200-seed trips ran as the first step of ``make mc J=5``. The records and the shares came from the
+recipe's later commands, run by hand after it: ``python3 -m meas.mc`` with ``--record``, the model
+bench at tt (``signoff sim signoff/tsd.toml model --corner tt``) and ``python3 -m model.shares``
+with 100 seeds on 6 cores.
