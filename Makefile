@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/tsd.limits.toml)
 SIGNOFF_SIM := signoff sim signoff/tsd.toml
 
-.PHONY: netlist layout rules pex crossings typ corners corner-name mc model datasheet gummel unit test clean
+.PHONY: netlist layout extracted rules pex crossings typ corners corner-name mc model datasheet gummel unit test clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/tsd_core_lvs.spice
@@ -30,14 +30,25 @@ $(GDS_DIR)/tsd_core.gds: layout/tsd_core.tcl layout/extblock.py
 	test -s $(GDS_DIR)/magic/tsd_core.gds || { tail -n 30 $(GDS_DIR)/magic/magic.log; echo "magic wrote no tsd_core.gds" >&2; exit 1; }
 	python3 layout/extblock.py $(GDS_DIR)/magic/tsd_core.gds $@
 
-typ: netlist
+# the project's extraction of the drawn core, which signoff/tsd.toml simulates: signoff's own
+# (Magic's), with the schematic's selft=0 on each npn13G2 unit
+PEX := build/pex/tsd_core.spice
+extracted: $(PEX)
+
+$(PEX): $(GDS_DIR)/tsd_core.gds $(NETLIST_DIR)/tsd_core_lvs.spice layout/selft.py
+	signoff extract signoff/tsd_core.toml tsd_core
+	python3 layout/selft.py build/extracted/tsd_core.spice $@
+
+SIMULATED := extracted core beside the bias core's schematic
+
+typ: netlist extracted
 	$(SIGNOFF_SIM) sweep --corner tt --samples 0
-	@echo "figures above: schematic netlists, bench sweep at corner tt, run in build/signoff/tsd.sim.sweep/spec/sweep/tt"
+	@echo "figures above: $(SIMULATED), bench sweep at corner tt, run in build/signoff/tsd.sim.sweep/spec/sweep/tt"
 
 corners: corner-name
-	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory netlist extracted
 	$(SIGNOFF_SIM) sweep --corner $(CORNER) --samples 0
-	@echo "figures above: schematic netlists, bench sweep at corner $(CORNER), run in build/signoff/tsd.sim.sweep/spec/sweep/$(CORNER)"
+	@echo "figures above: $(SIMULATED), bench sweep at corner $(CORNER), run in build/signoff/tsd.sim.sweep/spec/sweep/$(CORNER)"
 
 corner-name:
 	@test -n "$(filter $(CORNER),$(CORNERS))" && test "$(words $(CORNER))" = 1 \
@@ -46,34 +57,33 @@ corner-name:
 # J= limits the cores, so that other work can share the machine. the trips over 200 seeds and
 # each block's share of their sigma are committed under doc/mc
 SHARE_SEEDS := 100
-mc: netlist
+mc: netlist extracted
 	$(SIGNOFF_SIM) trip --corner tt --samples 200 $(if $(J),-j $(J))
 	python3 -m meas.mc build/signoff/tsd.sim.trip/spec/trip tt 200 --record doc/mc/trip_tt.csv
-	@echo "figures above: schematic netlists, bench trip at corner tt, 200 fixed mismatch seeds, runs in build/signoff/tsd.sim.trip/spec/trip"
+	@echo "figures above: $(SIMULATED), bench trip at corner tt, 200 fixed mismatch seeds, runs in build/signoff/tsd.sim.trip/spec/trip"
 	$(SIGNOFF_SIM) model --corner tt
 	python3 -m model.shares build/signoff/tsd.sim.model/spec/model/tt $(SHARE_SEEDS) -j $(or $(J),8) \
 	  --record doc/mc/shares.csv --transistors doc/mc/trip_tt.csv
-	@echo "shares above: model block runs at corner tt, seeds 1 to $(SHARE_SEEDS), schematic netlists, runs in build/signoff/tsd.sim.model/spec/model/tt/mismatch"
+	@echo "shares above: model block runs at corner tt, seeds 1 to $(SHARE_SEEDS), $(SIMULATED), runs in build/signoff/tsd.sim.model/spec/model/tt/mismatch"
 
 # the model's block runs and the transistors' trip at one corner
-model: netlist
+model: netlist extracted
 	$(SIGNOFF_SIM) model --corner $(or $(CORNER),tt)
-	@echo "figures above: model from block runs and bench trip's transistors, schematic netlists, corner $(or $(CORNER),tt), run in build/signoff/tsd.sim.model/spec/model"
+	@echo "figures above: model from block runs and bench trip's transistors, $(SIMULATED), corner $(or $(CORNER),tt), run in build/signoff/tsd.sim.model/spec/model"
 
 # a sign-off run of each configuration, where none is in build/ yet; its model bench fits the
 # model at every corner
 build/signoff/%/report.json:
-	$(MAKE) --no-print-directory netlist layout
+	$(MAKE) --no-print-directory netlist layout extracted
 	signoff run signoff/$*.toml
 
 datasheet: build/signoff/tsd/report.json build/signoff/tsd_core/report.json
 	python3 doc/datasheet.py
 
-# the extracted core beside the bias core's schematic
-pex: netlist layout
-	signoff extract signoff/tsd_core.toml tsd_core
-	signoff sim signoff/tsd_core.toml trip --corner tt --samples 0
-	@echo "figures above: extracted core, bench trip at corner tt, netlist in build/extracted/tsd_core.spice"
+# bench trip at tt on the extracted core beside the bias core's schematic
+pex: netlist extracted
+	$(SIGNOFF_SIM) trip --corner tt --samples 0
+	@echo "figures above: $(SIMULATED), bench trip at corner tt, netlist in $(PEX)"
 
 # the project's own measure of two of the kit's layout rules
 rules: layout
@@ -81,7 +91,7 @@ rules: layout
 	python3 layout/check_wide_metal.py $(GDS_DIR)/tsd_core.gds tsd_core
 
 # once outside CI: the shortest benches where the ranges pull against each other
-crossings: netlist layout
+crossings: netlist layout extracted
 	signoff run benches/crossings.toml
 
 gummel:
@@ -91,7 +101,7 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration runs whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
-test: netlist layout unit rules
+test: netlist layout extracted unit rules
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \

@@ -1,9 +1,9 @@
 Corners, crossings and mismatch
 ===============================
 
-The five corners of the specification are run by ``signoff run signoff/tsd.toml`` on the
-schematics, and the rising trip at RSEL low on the extracted core by ``signoff run
-signoff/tsd_core.toml`` at tt, slow and fast. Two further sets of runs close the corners and the
+The five corners of the specification are run by ``signoff run signoff/tsd.toml`` with the
+extracted core beside the bias core's schematic, and the rising trip at RSEL low on the extracted
+core by ``signoff run signoff/tsd_core.toml`` at tt, slow and fast. Two further sets of runs close the corners and the
 mismatch: the crossings of the ranges, run once outside CI, and 200 fixed mismatch seeds of the
 rising trip.
 
@@ -14,12 +14,12 @@ Each block's shortest benches ran where process, supply and temperature pull aga
 passives and the HBT: the bias core with benches bias_loop and startup, and the core with its
 comparator with benches trip and step. ``make crossings`` runs ``signoff run
 benches/crossings.toml`` (a configuration outside signoff/, so CI does not run it), with the
-extracted core beside the bias core's schematic. The table gives its last run, on the design as
-committed. That run ended SIGNOFF FAIL on one case only: bench step at ff, 2.7 V, 165 C with
-wcs passives and HBT gave no figure, because its .dc temp sweep stalled at the hysteresis jump
-on the extracted core (doc/design_notes.rst, "DC sweeps stopped at the hysteresis jump on the
-extracted core"). The same bench met its rows at that crossing in an earlier run of the
-extracted core, before the input buffers and MCH were added.
+extracted core beside the bias core's schematic, the extraction that signoff/tsd.toml simulates
+(selft=0 on each npn13G2 unit). The table gives its last run, on the design as committed, which
+ended SIGNOFF PASS. An earlier run, on signoff's extraction with the units' self-heating still on,
+gave no figure for bench step at ff, 2.7 V, 165 C with wcs passives and HBT, whose .dc temp sweep
+stalled at the hysteresis jump (doc/design_notes.rst, "Self-heating came back with the
+extraction").
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ extracted core, before the input buffers and MCH were added.
      - -14.0 dB
      - 2.7 us
      - 6.2 / 9.5 us
-     - not measured (solver)
-     - 0.46 V (start-up only)
+     - 0
+     - 0.54 V
    * - tt, 3.3 V, 27 C, passives and HBT bcs
      - 123.6 C / 144.9 C
      - -13.0 dB
@@ -71,21 +71,24 @@ The limits are those of the specification: trips 117 to 133 C and 137 to 153 C, 
 of -3 dB at most, 20 us for the start-up figures, no glitch, and 1.5 V of collector-emitter
 voltage. TSD_N read high after the ramp at every crossing below the trip and low at 165 C. The
 trip follows the HBT and passive corner and hardly the MOS corner, as expected of a comparison
-of VBE with a resistor ratio times dVBE. No block stopped working or missed a row. The step case
-that gave no figure stands in signoff/pending with the other solver stalls (rows_on_schematic).
+of VBE with a resistor ratio times dVBE. No block stopped working or missed a row.
 
 Mismatch
 --------
 
-The sigma rows of the specification take 30 fixed seeds of bench sweep at tt on the schematics
-(seeds 1 to 30, every sample's mismatch drawn by the kit's models). The last CI run gave a trip
-sigma of 1.09 C at RSEL low and 0.84 C at RSEL high, against the 1.55 C and 1.07 C of the first
-cut. With 30 samples the 95 % interval of a sigma runs from 0.80 to 1.34 times the estimate, so
-the upper bounds are 1.47 C and 1.14 C, both under the 2 C limit.
+The sigma rows of the specification take 30 fixed seeds of bench sweep at tt, with the extracted
+core beside the bias core's schematic (seeds 1 to 30, every sample's mismatch drawn by the kit's
+models). The sign-off run of the committed design gave a trip sigma of 1.11 C at RSEL low and
+0.85 C at RSEL high, against 1.09 C and 0.84 C on the schematics and the 1.55 C and 1.07 C of the
+first cut. With 30 samples the 95 % interval of a sigma runs from 0.80 to 1.34 times the
+estimate, so the upper bounds are 1.49 C and 1.14 C, both under the 2 C limit.
 
-``make mc`` runs bench trip over 200 fixed seeds at tt on the schematics and prints the mean,
-the sigma with its 95 % interval (chi-square) and the lowest and highest sample of each setting.
-All 200 samples gave a trip. The per-seed trips are kept in ``doc/mc/trip_tt.csv``.
+``make mc`` runs bench trip over 200 fixed seeds at tt, with the extracted core beside the bias
+core's schematic, and prints the mean, the sigma with its 95 % interval (chi-square) and the
+lowest and highest sample of each setting. All 200 samples gave a trip. The per-seed trips are
+kept in ``doc/mc/trip_tt.csv``. The same run on the schematics gave sigmas of 1.32 C and 1.04 C
+(95 % intervals 1.20 to 1.46 C and 0.94 to 1.15 C): the two draw the same seeds on devices in a
+different order, so their samples differ, and their intervals overlap.
 
 .. list-table::
    :header-rows: 1
@@ -97,23 +100,24 @@ All 200 samples gave a trip. The per-seed trips are kept in ``doc/mc/trip_tt.csv
      - lowest (seed)
      - highest (seed)
    * - RSEL low
-     - 125.12 C
-     - 1.32 C
-     - 1.20 to 1.46 C
-     - 121.62 C (165)
-     - 128.62 C (42)
+     - 125.23 C
+     - 1.22 C
+     - 1.11 to 1.36 C
+     - 121.88 C (140)
+     - 128.38 C (131)
    * - RSEL high
-     - 146.05 C
-     - 1.04 C
-     - 0.94 to 1.15 C
-     - 143.38 C (165)
-     - 148.88 C (42)
+     - 146.13 C
+     - 0.94 C
+     - 0.86 to 1.05 C
+     - 143.62 C (140)
+     - 148.62 C (131)
 
 The same recipe then reruns the model's block runs with the kit's mismatch sections over seeds 1
 to 100, each block with its own seeds (``python3 -m model.shares``, kept in
 ``doc/mc/shares.csv``). A block's share is the sigma of the model's trip with only that block
-mismatched. The shares add in quadrature to within 3 % of the transistors' sigma, and the bias
-core's pair dominates.
+mismatched. The shares add in quadrature to 9 % and 11 % above the transistors' 200-seed sigma,
+about one standard error of the difference (a sigma from 100 seeds is known to about 7 %, from
+200 to about 5 %), and the bias core's pair dominates.
 
 .. list-table::
    :header-rows: 1
@@ -122,32 +126,29 @@ core's pair dominates.
      - share, RSEL low
      - share, RSEL high
    * - dVBE pair (bias core)
-     - 1.10 C
+     - 1.11 C
      - 0.85 C
    * - comparator offset
-     - 0.56 C
-     - 0.48 C
+     - 0.53 C
+     - 0.45 C
    * - mirror ratio (sense and hysteresis legs against MP2)
-     - 0.39 C
-     - 0.28 C
+     - 0.41 C
+     - 0.30 C
    * - VA array
      - 0.29 C
      - 0.26 C
    * - string ratio
-     - 0.19 C
      - 0.15 C
+     - 0.12 C
    * - all blocks in quadrature
-     - 1.34 C
-     - 1.06 C
+     - 1.33 C
+     - 1.05 C
    * - model, all blocks mismatched together
-     - 1.37 C
-     - 1.08 C
+     - 1.30 C
+     - 1.03 C
    * - transistors, 200 seeds
-     - 1.31 C
-     - 1.04 C
+     - 1.22 C
+     - 0.94 C
 
-Both sigmas lie under the 1.8 C at which the dominant array would have been enlarged. The
-200-seed trips ran as the first step of ``make mc J=5``. The records and the shares came from the
-recipe's later commands, run by hand after it: ``python3 -m meas.mc`` with ``--record``, the model
-bench at tt (``signoff sim signoff/tsd.toml model --corner tt``) and ``python3 -m model.shares``
-with 100 seeds on 6 cores.
+Both sigmas lie under the 1.8 C at which the dominant array would have been enlarged. Both
+records and the shares came from one run of ``make mc J=8`` on the design as committed.

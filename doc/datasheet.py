@@ -75,6 +75,9 @@ class Config:
     path: str
     corners: list
     specs: dict
+    # cells simulated from their drawn layout, and those from their schematic alone
+    drawn: tuple = ()
+    undrawn: tuple = ()
 
 
 @dataclass
@@ -162,7 +165,13 @@ def read_config(root, relative):
         for key in ("process", "vdd", "temp"):
             if key not in corner:
                 raise InputError(f"{path}: corner {corner['name']} has no {key}")
-    return Config(relative, corners, specs)
+    library = data.get("library", {})
+    cells = {cell.get("name"): cell for cell in data.get("cell", [])}
+    drawn, undrawn = [], []
+    for name in library.get("cells", []):
+        layout = cells.get(name, {}).get("layout", library.get("layout", ""))
+        (drawn if layout else undrawn).append(name)
+    return Config(relative, corners, specs, tuple(drawn), tuple(undrawn))
 
 
 def read_values(path, config):
@@ -195,8 +204,13 @@ def read_values(path, config):
         if netlist not in SOURCES:
             raise InputError(f"{what}: netlist {netlist!r} is neither schematic nor extracted")
         value = parse_number(text, f"{what}, {row} at {where}") if text else None
+        source = SOURCES[netlist]
+        # signoff names a run "schematic" while any cell has no layout: with the core drawn,
+        # its runs simulate the extracted core beside the bias core's schematic
+        if source == "schematic" and config.drawn:
+            source = "extracted " + " and ".join(config.drawn)
         lines.setdefault(row, []).append(
-            Line(row, where, corner, settings.strip(), value, unit, SOURCES[netlist]))
+            Line(row, where, corner, settings.strip(), value, unit, source))
     return lines
 
 
@@ -558,7 +572,10 @@ def write_markdown(inputs, out):
         "of rppd drops out of the trip. Every trip figure is untrimmed.", "")
 
     put("## Ports", "", table(["port", "direction", "function"], PORTS), "",
-        "EN and RSEL are static 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. After EN rises "
+        "EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges "
+        "may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have "
+        "no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, "
+        "most while EN falls. After EN rises "
         "or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high "
         "until then.", "")
 
@@ -573,7 +590,12 @@ def write_markdown(inputs, out):
         f"The last run of `signoff run {main.path}` ended SIGNOFF {inputs['report']['verdict']}, and the last "
         f"run of `signoff run {core.path}` ended SIGNOFF {core_report['verdict']}. Only a run that ends "
         "SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the "
-        "extracted layout) and the run that made it. The worst value is the one nearest its limit.", "")
+        "extracted layout) and the run that made it. The worst value is the one nearest its limit."
+        + (f" In `{main.path}` {' and '.join(main.drawn)} is simulated from its extracted layout, and "
+           f"{' and '.join(main.undrawn)}, which is not drawn, from its schematic; the sign-off status of "
+           f"its rows reads 'met on the schematic' because {' and '.join(main.undrawn)} has no layout."
+           if main.drawn and main.undrawn else ""),
+        "")
 
     put("## Main figures", "", table(FIGURE_HEADER, figure_rows(main, figures_main, MAIN_ROWS)), "",
         f"![Trip and release at each corner]({CORNER_PLOT})", "",

@@ -195,6 +195,53 @@ Fix
    they ran the slow sweep and the four samples that had failed in the last full run, and the
    slow sweep gave the same trips and hysteresis as before to the sweep's 0.1 C resolution.
 
+   This fix did not hold, and the cause above was wrong. Later full runs still stalled at one
+   corner (slow in one run, slow_highv in the next) and in 4 of the 30 mismatch samples, and
+   signoff/tsd.toml went back to the core's schematic. The next entry gives the cause;
+   signoff/tsd.toml no longer sets gmin, pivrel or the transient operating point, while
+   signoff/tsd_core.toml and benches/crossings.toml keep them.
+
+Self-heating came back with the extraction
+------------------------------------------
+
+Symptom
+   Bench sweep on the extracted core, with the settings of the entry above: at slow_highv the
+   second operating point at 125 C failed ("Transient op failed, timestep too small"), and 9 of
+   the 30 mismatch samples at slow and 10 at slow_highv gave no figure. Its log warned of a
+   singular matrix at the base of an npn13G2 unit of the VA array and of NaN in "the
+   temperature limiting function", which checks the card's self-heating.
+
+Cause
+   The schematic gives every npn13G2 unit selft=0 (entry "npn13G2 self-heating" above).
+   Magic's extraction, as signoff writes it, has no such parameter, so each of the 16 VA units
+   had its thermal node back. The wiring capacitors were not the cause.
+
+Fix
+   layout/selft.py adds selft=0 to each npn13G2 of signoff's extraction and changes nothing
+   else; signoff/tsd.toml simulates that netlist (key extracted, built by make extracted). The
+   failed run at slow_highv and samples 3 at slow and 4 and 8 at slow_highv then ran clean on
+   their own decks, and a whole sign-off run with the extracted core met all 34 rows the
+   configuration then had, with the solver settings of the schematic. The trips on the extraction equal those on the
+   schematic to the sweeps' 0.1 C.
+
+Input-edge bench stalled before its first edge
+----------------------------------------------
+
+Symptom
+   The first version of bench input_edge, with the supply steady at 3.6 V and EN low, gave no
+   figure at slow_highv: its first operating point failed ("Transient op failed, timestep too
+   small") after warnings of a singular matrix in the comparator's load and on HOT. The four
+   other corners ran.
+
+Cause
+   With EN low every current of the core is off, so at -40 C nodes such as the comparator's
+   inner nets, which the log named, are held only by junction leakage, and Newton's method
+   found no start there. Bench idd met the same (R7-2 in doc/design_review.rst).
+
+Fix
+   The bench brings the supply up from zero in 1 us with EN low, so the first operating point is
+   the trivial one, and raises EN at 5 us. Its 1 ms edges then ran at every corner.
+
 VA would not fit the textbook curve
 -----------------------------------
 

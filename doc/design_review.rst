@@ -47,9 +47,12 @@ status column says what the project's runs show today; a figure names the run th
      - Typical, model agreement: rppd's tc1 of 170 ppm/K makes I2 times R1(27 C) 2 to 2.6 % low
        at 125 to 145 C, so a model with a constant R1 trips 4 to 5 C late.
      - model row fails
-     - The model is to take V_R1(T) from the bias core's run and k from a block run.
-     - row model_agreement
-     - not built yet (signoff/pending)
+     - The model takes V_R1(T) from the bias core's run and the string's ratios from a block
+       run of the string over temperature, so rppd's tc1 cancels.
+     - row model_agreement; project row model_agreement_corners; the model's unit test of the
+       constant-R1 form
+     - met: 0.09 C at tt and 0.07 to 0.13 C over the five corners (bench model, signoff run
+       signoff/tsd.toml, extracted core); the constant-R1 form is more than 3 C off in the unit test
    * - DR5
      - Any corner, 10 C below the trip: that point lies inside the hysteresis band, so a
        transient starts in whichever state its operating point picks.
@@ -223,7 +226,7 @@ Four faults were found, and the repairs changed the blocks' ports, so they were 
        MEN lifts VPB to VDD, which turns every mirror off, and the other switches only pull
        nodes to VSS.
      - project row shutdown_current (bench idd), which prints the figure at 150 C too
-     - met on the schematic: 3.4e-5 uA at 27 C and 0.015 uA at 150 C, tt (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: 3.4e-5 uA at 27 C and 0.015 uA at 150 C, tt (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R5-2
      - Fast corner, 3.6 V, EN at VDD - 0.3 V: MEN's gate was the raw EN pin on VPB, and its
        subthreshold current took 2.9 % off VB at 125 C. The trips moved from 123.3 to 127.1 C
@@ -233,7 +236,7 @@ Four faults were found, and the repairs changed the blocks' ports, so they were 
        switch on a bias line (MEN, MEX, MEB, MEV, MEC, MPVE, the start-up switches, MRDR and
        the comparator's MEN)
      - project row trip_input_levels (bench trip, second pass with EN at 0.7 VDD)
-     - met on the schematic: 0 C of shift at all five corners (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: 0 C of shift at all five corners (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R5-3
      - tt, RSEL high: VB over V(E2) rose 4.3 % from 80 to 145 C from the collector-substrate
        leakage of 128 Q2 units, which the mirror copies into the sense leg. No corner varies
@@ -244,7 +247,7 @@ Four faults were found, and the repairs changed the blocks' ports, so they were 
        "145 C trip late after the leakage share was halved").
      - project rows trip_125_leakage and trip_145_leakage (bench trip_leak, 64 more collector
        junctions on Q2's collector) at tt and fast
-     - met on the schematic: 124.4 C and 143.6 C at tt, 122.9 C and 142.6 C at fast (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: 124.4 C and 143.6 C at tt, 122.9 C and 142.6 C at fast (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R5-4
      - tt, 30 seeds: 1.55 C of trip sigma with a one-sided 95 % bound of 1.99 C. The comparator's
        4/8 um load gave 0.74 C of it, and the ratios that set VB crossed from tsd_bias into
@@ -255,7 +258,7 @@ Four faults were found, and the repairs changed the blocks' ports, so they were 
        (port E2), so MP2 is interdigitated with the sense units and R1 spread through the
        string's array
      - rows sigma_125, sigma_145; make mc (200 seeds, doc/corners.rst)
-     - sigma rows met on the schematic: 1.09 C and 0.84 C over 30 seeds at tt (last CI run, signoff run signoff/tsd.toml, schematic); the 200-seed run is open (signoff/pending, mc_200_seeds)
+     - sigma rows met on the schematic: 1.09 C and 0.84 C over 30 seeds at tt (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic); the 200-seed run is recorded in doc/corners.rst
 
 The repairs were then broken with transients and DC runs at the five corners, on the schematic.
 Three cases failed.
@@ -279,7 +282,7 @@ Three cases failed.
        that switches at 0.51 to 0.52 VDD over the corners and draws under 0.5 uA at 0.3 or
        0.7 VDD, then two inverters that drive all four tap switches rail to rail
      - project rows trip_input_levels (RSEL at 0.3 and 0.7 VDD) and supply_current_levels
-     - met on the schematic: 0 C of shift at all five corners, 17.1 uA with EN and RSEL at 0.7 VDD at tt (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: 0 C of shift at all five corners, 17.1 uA with EN and RSEL at 0.7 VDD at tt (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R6-2
      - The new enable buffer's first stage (PMOS 1/2 um, NMOS 2/0.5 um) switched at 0.23 to
        0.32 VDD. EN at 0.3 VDD left the macro running at four corners, and EN at 0.65 VDD drew
@@ -288,7 +291,7 @@ Three cases failed.
      - the same long first stage as the range buffer in both blocks
      - project rows shutdown_low_level (EN at 0.3 VDD stops the macro) and
        supply_current_levels
-     - met on the schematic: the macro stops with EN at 0.3 VDD at all five corners (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: the macro stops with EN at 0.3 VDD at all five corners (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R6-3
      - With the estimated wire capacitors gone from the schematics, HOT rose to 1.29 V on a
        supply return at the slow corner and TSD_N fell to 0.26 of VDD after the dropout. The
@@ -299,7 +302,7 @@ Three cases failed.
        which now crosses between the blocks, gets a wire estimate in the top level. The
        start-up bench drives EN with 20 ns edges.
      - project row brownout_glitch; rows startup_* at fast and 165 C
-     - met on the schematic: lowest TSD_N after the dropout 1.0 of VDD at every corner, start-up rows measured at fast and 165 C (last CI run, signoff run signoff/tsd.toml, schematic); 0.98 of VDD at slow on the extracted core (the third review's run)
+     - met on the schematic: lowest TSD_N after the dropout 1.0 of VDD at every corner, start-up rows measured at fast and 165 C (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic); 0.98 of VDD at slow on the extracted core (the third review's run)
 
 The other cases held: EN low at 165 C and 3.6 V at the fast corner drew 52 nA with TSD_N high;
 EN low pulses of 3 to 100 ns at trip - 3 C each restarted the hold without a fault on TSD_N; an
@@ -332,7 +335,7 @@ the bias core's schematic and with the schematics alone. Five cases failed.
        at EN of 0.3 VDD, is stated with the ports in the README, and the 0.1 uA row holds for
        EN at VSS, as the specification states it.
      - project row shutdown_current (EN at VSS); the README's port table
-     - range buffer gated; the enable stages' current stated in the README; shutdown_current met on the schematic, 3.4e-5 uA at tt (last CI run, signoff run signoff/tsd.toml, schematic)
+     - range buffer gated; the enable stages' current stated in the README; shutdown_current met on the schematic, 3.4e-5 uA at tt (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R7-2
      - Slow corner, extracted core: bench idd could not solve its starting point with EN low,
        and the 150 C figure came from a failed .dc as -86605 uA.
@@ -340,23 +343,33 @@ the bias core's schematic and with the schematics alone. Five cases failed.
      - Every run of the bench starts from zero supply. The 150 C figure comes from a transient
        and is printed only when V(E2) is under 5 mV and TSD_N is high.
      - bench idd at every corner
-     - the bench runs at every corner (last CI run, signoff run signoff/tsd.toml, schematic)
+     - the bench runs at every corner (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
    * - R7-3
      - Fast corner, 150 C: EN ramped from 0 to VDD in 1 ms stalled the solver near 0.52 VDD, in
        the bias core's npn13G2 units, on the extracted core and on the schematic. A .dc sweep of
        EN shows one clean threshold each way.
      - behaviour on a slow EN edge unknown
-     - none yet. A Schmitt input stage would give a fast internal edge from a slow pin
-     - the review's transients only; no row
-     - open (signoff/pending, slow_input_ramp)
+     - The datasheet allows edges of up to 1 ms on EN and RSEL. Bench input_edge drives EN up,
+       RSEL up and EN down with that edge, starting from zero supply with EN low, and it ran
+       without a stall at every corner. Why the review's ramp stalled was not found. A first
+       version of the bench, starting from full supply with EN low, stalled in its first
+       operating point at slow_highv; starting from zero supply mended that. No Schmitt stage
+       was added: the macro reads its state through such edges without one.
+     - project row input_edge, every corner
+     - met on the extracted core: 1 ms edges at all five corners (signoff run signoff/tsd.toml,
+       extracted core beside the bias core's schematic)
    * - R7-4
      - The same slow ramps: the second inverters of the enable and range buffers conduct while
        the first stage's output passes mid-supply, 293 uA at the peak on EN and 248 uA on RSEL
        at the fast corner.
      - supply spike on a slow input edge
-     - none yet, as R7-3
-     - the review's transients only; no row
-     - open (signoff/pending, slow_input_ramp)
+     - kept, bounded and stated: the datasheet gives the peak, highest while EN falls, and the
+       project row holds it under 1 mA on 1 ms edges
+     - project row input_edge_current, every corner
+     - met on the extracted core: 251 to 625 uA on 1 ms edges over the five corners, the
+       highest at slow_highv, each while EN falls; 102 to 292 uA while EN rises and 100 to 244 uA
+       while RSEL rises (signoff run signoff/tsd.toml, extracted core beside the bias core's
+       schematic, read from the bench's waveforms)
    * - R7-5
      - The start-up bench's 20 ns EN edges: with MCH and the wiring of the extracted core, 10 ns
        edges run clean at fast and 165 C (TSD_N valid 6.9 us after EN).
@@ -364,7 +377,7 @@ the bias core's schematic and with the schematics alone. Five cases failed.
      - 10 ns edges restored; the stall of the schematic without wiring is described in
        doc/design_notes.rst
      - rows startup_* at fast and 165 C
-     - met on the schematic: TSD_N valid 5.9 us after EN at fast and 165 C (last CI run, signoff run signoff/tsd.toml, schematic)
+     - met on the schematic: TSD_N valid 5.9 us after EN at fast and 165 C (CI run of commit e596c41, signoff run signoff/tsd.toml, schematic)
 
 The other cases held: the trips moved by less than 0.25 C with EN at 0.7 VDD and RSEL at 0.3 or
 0.7 VDD at fast, fast_lowv and slow; the input thresholds were 0.51 to 0.52 VDD with one clean

@@ -1,8 +1,9 @@
 """Block runs of the model: the bias core, the mirror legs, the string, the VA array and the comparator.
 
 Each run is a short ngspice deck on the cells' own netlist at the corner's header. The mirror,
-the string and the VA array are copied out of tsd_core by instance name, so a run sees the
-drawn sizes and unit counts of the schematic.
+the string and the VA array are copied out of tsd_core by device type and connection, so that a
+run sees the sizes and unit counts of the netlist it is given: the schematic, or the extracted
+core, whose devices are numbered X0, X1, ... (its wiring capacitors stay out of these DC runs).
 """
 import re
 import subprocess
@@ -22,10 +23,14 @@ TIMEOUT_S = 900
 PTAT_V_PER_K = 3.0403e-4
 RUNNING = (0.95, 1.2)
 
-# instance names copied out of tsd_core
-STRING = r"xr1|xrs"
-MIRROR = r"xmp2|xmpc2|xmps|xmpsc|xmpd|xmpdc|xmph|xmphc"
-VA_ARRAY = r"xqa"
+# blocks copied out of tsd_core: the device types, and the nets a block reaches beyond its own
+STRING = (("rppd",), ("E2", "VB", "T1", "VSS"))
+MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH"))
+VA_ARRAY = (("npn13g2",), ("VA", "VSS"))
+# the nets of tsd_core on tsd_comp's ports VDD VSS ENB INP INN VPB VPC OUT, in that order; the
+# extraction flattens the instance XCOMP, whose inner nets become xcomp_*
+COMPARATOR_NETS = ("VDD", "VSS", "ENB", "INP", "VA", "VPB", "VPC", "HOT")
+COMPARATOR_INNER = "xcomp_"
 
 OPTIONS = """set wr_singlescale
 set wr_vecnames
@@ -58,23 +63,72 @@ def subcircuit(text, cell):
     raise ModelError(f"{cell} has no .ends")
 
 
-def extract(text, names, ports, new_name, cell="tsd_core"):
-    """A subcircuit of the instances of cell whose names (less any [n]) match names, with cell's .params."""
-    pattern = re.compile(rf"^(?:{names})(?:\[\d+\])?$", re.IGNORECASE)
+def device(line):
+    """Name, nets and model of a device line (X, M, Q or R), or None for anything else."""
+    tokens = line.split()
+    if not tokens or tokens[0][0].lower() not in "xmqr" or tokens[0].lower().startswith("rfloat"):
+        return None
+    named = [index for index, token in enumerate(tokens) if "=" in token]
+    last = (named[0] if named else len(tokens)) - 1
+    if tokens[0][0].lower() == "r" and not named:
+        return tokens[0], tokens[1:3], "resistor"
+    return tokens[0], tokens[1:last], tokens[last].lower()
+
+
+def extract(text, block, new_name, cell="tsd_core"):
+    """A subcircuit of the devices of cell of block's types that stay within block's nets: a
+    device is dropped while any of its other nets also meets a device outside the block."""
+    types, ports = block
     body = subcircuit(text, cell)
     params = [line for line in body if line.strip().lower().startswith(".param")]
-    devices = [line for line in body if line.split() and pattern.match(line.split()[0])]
-    found = {pattern.match(line.split()[0]) and re.sub(r"\[\d+\]$", "", line.split()[0].lower())
-             for line in devices}
-    wanted = set(names.split("|"))
-    if found != wanted:
-        missing = ", ".join(sorted(wanted - found)) or "none"
-        raise ModelError(f"{new_name}: instances missing from {cell}: {missing}")
-    nets = {net.upper() for line in devices for net in line.split()[1:4]}
+    parsed = [(line, device(line)) for line in body]
+    parsed = [(line, found) for line, found in parsed if found]
+    outside = {port.lower() for port in ports}
+    users = {}
+    for index, (_, (_, nets, _)) in enumerate(parsed):
+        for net in nets:
+            users.setdefault(net.lower(), set()).add(index)
+    kept = {index for index, (_, (_, _, model)) in enumerate(parsed) if model in types}
+    changed = True
+    while changed:
+        changed = False
+        for index in sorted(kept):
+            inner = {net.lower() for net in parsed[index][1][1]} - outside
+            if any(users[net] - kept for net in inner):
+                kept.discard(index)
+                changed = True
+    devices = [parsed[index][0] for index in sorted(kept)]
+    if not devices:
+        raise ModelError(f"{new_name}: no {' or '.join(types)} of {cell} stays within {', '.join(ports)}")
+    nets = {net.lower() for index in kept for net in parsed[index][1][1]}
     for port in ports:
-        if port.upper() not in nets:
+        if port.lower() not in nets:
             raise ModelError(f"{new_name}: no device of {cell} touches {port}")
     return "\n".join([f".subckt {new_name} {' '.join(ports)}"] + params + devices + [f".ends {new_name}"])
+
+
+def comparator_cell(text, cell="tsd_core"):
+    """tsd_comp out of an extracted tsd_core: the devices on its inner nets or on HOT whose nets
+    are all the comparator's. Empty where the netlist defines tsd_comp itself."""
+    if re.search(r"^\s*\.subckt\s+tsd_comp\s", text, re.IGNORECASE | re.MULTILINE):
+        return ""
+    own = {net.lower() for net in COMPARATOR_NETS}
+    devices = []
+    for line in subcircuit(text, cell):
+        found = device(line)
+        if not found:
+            continue
+        nets = {net.lower() for net in found[1]}
+        inner = {net for net in nets if net.startswith(COMPARATOR_INNER)}
+        if (inner or "hot" in nets) and nets <= own | inner:
+            devices.append(line)
+    if not any(COMPARATOR_INNER in line.lower() for line in devices):
+        raise ModelError(f"no tsd_comp in the netlist and no {COMPARATOR_INNER}* net in {cell}")
+    touched = {net.lower() for line in devices for net in device(line)[1]}
+    for net in COMPARATOR_NETS:
+        if net.lower() not in touched:
+            raise ModelError(f"comparator of {cell}: no device touches {net}")
+    return "\n".join([f".subckt tsd_comp {' '.join(COMPARATOR_NETS)}"] + devices + [".ends tsd_comp"])
 
 
 def pwl(temperatures, values):
@@ -177,7 +231,7 @@ def string(folder, header, text, current):
     """R1, the whole string and the string below T1, each with the same current."""
     deck = f"""model block run, string
 .include {header}
-{extract(text, STRING, ["E2", "VB", "T1", "VSS"], "model_string")}
+{extract(text, STRING, "model_string")}
 x1 E2 VB T1 0 model_string
 itop 0 VB {current:.6g}
 ir1 0 E2 {current:.6g}
@@ -204,7 +258,7 @@ def mirror(folder, header, text, vdd, bias_run):
     temperatures = bias_run["temperature_c"]
     deck = f"""model block run, mirror legs
 .include {header}
-{extract(text, MIRROR, ["VDD", "VPB", "VPC", "VB", "VA", "CH"], "model_mirror")}
+{extract(text, MIRROR, "model_mirror")}
 vdd VDD 0 {vdd:.6g}
 x1 VDD VPB VPC VB VA CH model_mirror
 breference VPB 0 i = {pwl(temperatures, bias_run["reference_a"])}
@@ -239,7 +293,7 @@ def va_array(folder, header, text, bias_run, mirror_run):
     current = bias_run["reference_a"] * mirror_run["m_d"]
     deck = f"""model block run, VA array
 .include {header}
-{extract(text, VA_ARRAY, ["VA", "VSS"], "model_va")}
+{extract(text, VA_ARRAY, "model_va")}
 x1 VA 0 model_va
 bdiode 0 VA i = {pwl(temperatures, current)}
 .control
@@ -259,6 +313,7 @@ wrdata va.txt va
 def comparator_bench(header, netlist, vdd):
     return f""".include {header}
 .include {netlist}
+{comparator_cell(Path(netlist).read_text())}
 vdd VDD 0 {vdd:.6g}
 vpb VPB 0 {vdd:.6g}
 vpc VPC 0 {vdd:.6g}

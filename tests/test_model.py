@@ -127,9 +127,35 @@ XMOTHER VB VB VSS VSS sg13_hv_nmos w=1u l=1u
 .ends
 """
 
+# an extracted core in miniature: numbered devices, a leg whose inner net DS meets only the
+# mirror, a switch whose drain also meets an nmos, the comparator flattened to xcomp_* nets
+EXTRACTED = """* tsd_core, extracted by Magic
+.subckt tsd_core VDD VSS VB VA VPB VPC CH ENB INP HOT
+X0 VDD VPB ds VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=10u l=10u
+X1 ds VPC VB VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=10u l=2u
+X2 VDD ENB sw VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=0.5u
+X3 sw ENB VSS VSS sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.5u
+X4 VDD VPB VA VDD sg13_hv_pmos w=10u l=10u
+X5 VDD VPB CH VDD sg13_hv_pmos w=10u l=10u
+X6 VDD VPB VPB VDD sg13_hv_pmos w=10u l=10u
+X7 xcomp_tail INP xcomp_n2 xcomp_tail sg13_hv_pmos w=3u l=5u
+X8 xcomp_tail VA xcomp_n1 xcomp_tail sg13_hv_pmos w=3u l=5u
+X9 VSS xcomp_n1 xcomp_n1 VSS sg13_hv_nmos w=4u l=16u
+X10 VSS xcomp_n1 xcomp_n2 VSS sg13_hv_nmos w=4u l=16u
+X11 VDD VPB xcomp_dt VDD sg13_hv_pmos w=10u l=10u
+X12 xcomp_dt VPC xcomp_tail VDD sg13_hv_pmos w=10u l=2u
+X13 VSS xcomp_n2 HOT VSS sg13_hv_nmos w=8u l=8u
+X14 VDD VPB HOT VDD sg13_hv_pmos w=10u l=10u
+X15 VSS ENB HOT VSS sg13_hv_nmos w=1u l=0.5u
+X16 VDD HOT TSD_N VDD sg13_hv_pmos w=2u l=0.5u
+Cw0 VB VSS 1f
+Rfloat0 xcomp_dt 0 1e15
+.ends
+"""
 
-def test_extract_copies_only_the_named_units():
-    text = blocks.extract(NETLIST, blocks.STRING, ["E2", "VB", "T1", "VSS"], "model_string")
+
+def test_extract_copies_only_the_block():
+    text = blocks.extract(NETLIST, blocks.STRING, "model_string")
     lines = text.splitlines()
     assert lines[0] == ".subckt model_string E2 VB T1 VSS"
     assert sum(line.startswith("XR") for line in lines) == 3
@@ -137,13 +163,37 @@ def test_extract_copies_only_the_named_units():
     assert "XMOTHER" not in text
 
 
-def test_extract_fails_on_a_missing_unit_or_port():
-    with pytest.raises(ModelError, match="xqa"):
-        blocks.extract(NETLIST, blocks.VA_ARRAY, ["VA", "VSS"], "model_va")
+def test_extract_keeps_a_leg_and_drops_devices_that_reach_outside():
+    text = blocks.extract(EXTRACTED, blocks.MIRROR, "model_mirror")
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    # the switch X2 meets an nmos on sw; the comparator's tail X11 and X12 meet its input pair;
+    # X16's drain TSD_N is no net of the mirror
+    assert names == ["X0", "X1", "X4", "X5", "X6"]
+
+
+def test_extract_fails_on_a_missing_block_or_port():
+    with pytest.raises(ModelError, match="npn13g2"):
+        blocks.extract(NETLIST, blocks.VA_ARRAY, "model_va")
     with pytest.raises(ModelError, match="CH"):
-        blocks.extract(NETLIST, blocks.STRING, ["E2", "VB", "CH"], "model_string")
+        blocks.extract(NETLIST, (("rppd",), ("E2", "VB", "CH")), "model_string")
     with pytest.raises(ModelError, match="definitions"):
-        blocks.extract("* nothing\n", blocks.STRING, ["E2"], "model_string")
+        blocks.extract("* nothing\n", blocks.STRING, "model_string")
+
+
+def test_comparator_cell_out_of_the_extraction():
+    text = blocks.comparator_cell(EXTRACTED).splitlines()
+    assert text[0] == ".subckt tsd_comp VDD VSS ENB INP VA VPB VPC HOT"
+    # the tail, the pair, the load, the output stage and its enable switch; not X16 on TSD_N
+    assert [line.split()[0] for line in text[1:-1]] == [f"X{n}" for n in range(7, 16)]
+    assert blocks.comparator_cell(NETLIST.replace("tsd_core VDD", "tsd_comp VDD")) == ""
+
+
+def test_comparator_cell_fails_without_the_comparator():
+    with pytest.raises(ModelError, match="xcomp_"):
+        blocks.comparator_cell(NETLIST)
+    # the enable switch wired to another net leaves ENB on no comparator device
+    with pytest.raises(ModelError, match="touches ENB"):
+        blocks.comparator_cell(EXTRACTED.replace("X15 VSS ENB HOT", "X15 VSS EN HOT"))
 
 
 def test_trip_deck_takes_the_corner_netlist():

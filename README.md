@@ -32,9 +32,11 @@ rppd drops out of the trip.
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail |
 
-EN and RSEL are static 3.3 V CMOS inputs. Each enters a buffer whose first stage switches at
-0.51 to 0.52 VDD over the corners and draws under 0.5 uA with its input at 0.3 or 0.7 VDD, so
-levels of 0.3 and 0.7 VDD are read correctly. The shutdown current is stated with EN at VSS. With
+EN and RSEL are 3.3 V CMOS inputs. Each enters a buffer whose first stage switches at 0.51 to
+0.52 VDD over the corners and draws under 0.5 uA with its input at 0.3 or 0.7 VDD, so levels of
+0.3 and 0.7 VDD are read correctly. Each edge may take up to 1 ms from rail to rail. The buffers
+have no hysteresis, so while a slow edge passes the threshold the supply current rises for a
+while, most while EN falls (rows input_edge and input_edge_current). The shutdown current is stated with EN at VSS. With
 EN at 0.3 VDD the two enable stages draw about 0.4 uA, and with EN low the range buffer draws
 nothing whatever the level of RSEL. After EN rises, after a supply ramp with EN tied high,
 or after a supply dropout that stops the bias core, HOT is held low for about 10 us from the
@@ -42,48 +44,50 @@ moment the core runs, while VA and VB settle, so TSD_N reads high until then.
 
 ## Results
 
-The schematic columns come from `signoff run signoff/tsd.toml` (the CI run), at the five
-corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv (ff,
-2.7 V) and slow_highv (ss, 3.6 V). The start-up rows run at -40, 27 and 165 C at every corner.
-The model column comes from bench model in the same run, and the block shares of the 200-seed
-row from `make mc` (doc/corners.rst). The extracted column comes from `signoff run
-signoff/tsd_core.toml` in CI, where bench trip simulates the extracted core beside the bias
-core's schematic at its three corners (tt, slow, fast).
+The extracted-core columns come from `signoff run signoff/tsd.toml` on the committed design, at
+the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv
+(ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates the drawn core's extraction
+(`make extracted`) beside the bias core's schematic. The start-up rows run at -40, 27 and 165 C at
+every corner. The model column comes from bench model in the same run, and the 200-seed row and
+its block shares from `make mc` (doc/corners.rst). The schematic column is the CI run of commit
+e596c41, and `make mc` on that commit for the 200-seed row, when every row simulated the
+schematics. The drawn core's own configuration,
+`signoff run signoff/tsd_core.toml`, gives the rising trip at RSEL low on the extraction as
+125.4, 128.1 and 123.6 C at tt, slow and fast.
 
-| figure | limit | schematic, tt | schematic, all corners | extracted core, tt / slow / fast | model, tt / all corners |
+| figure | limit | extracted core, tt | extracted core, all corners | schematic, all corners | model, tt / all corners |
 |---|---|---|---|---|---|
-| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 125.4 / 128.1 / 123.6 C | 125.3 C / 123.6 to 128.0 C |
-| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 146.1 / 148.4 / 144.9 C (printed, no row) | 146.2 C / 145.0 to 148.3 C |
-| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
-| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
-| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.09 C / 0.84 C | typical only | not run | in the 200-seed row |
-| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.32 C / 1.04 C | typical only | not run | 1.34 C / 1.06 C, block shares in quadrature over 100 seeds |
-| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
-| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
-| trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
-| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | not run | not modelled |
-| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
-| supply current with EN low, 27 C | 0.1 uA at most | 3.4e-5 uA (0.015 uA at 150 C) | typical only | not run | not modelled |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 0, 0, 4.4 us | 8.4 us at most | not run | not modelled |
-| TSD_N valid after EN rises | 20 us at most | 0, 0, 7.8 us | 10.3 us at most | not run | not modelled |
-| bias core within 2 % after ramp or EN | 20 us at most | 2.7, 2.5, 0.5 us | 7.8 us at most | not run | not modelled |
-| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | not run | not modelled |
-| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.82 V | 0.83 V at most | not run | not modelled |
-| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run | not modelled |
-| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, no glitch | high, no glitch | not run | not modelled |
-| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch | no glitch | no glitch | not run | not modelled |
-| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run | not modelled |
-| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.1 uA | typical only | not run | not modelled |
-| EN at 0.3 VDD stops the macro | yes | yes | yes | not run | not modelled |
-| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run | not modelled |
+| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 123.7 to 128.1 C | 125.3 C / 123.6 to 128.0 C |
+| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 144.9 to 148.3 C | 146.2 C / 144.9 to 148.3 C |
+| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | 17.8 to 18.0 C | 18.0 C / 17.9 to 18.0 C |
+| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | 17.0 to 18.0 C | 17.7 C / 17.1 to 18.1 C |
+| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.11 C / 0.85 C | typical only | 1.09 C / 0.84 C at tt | in the 200-seed row |
+| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.22 C / 0.94 C | typical only | 1.32 C / 1.04 C at tt | 1.33 C / 1.05 C, block shares in quadrature over 100 seeds |
+| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | 0.07 to 0.13 C | not applicable |
+| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not simulated | 0.009 C / 0.008 C rms |
+| trips and releases rail to rail, both settings, both directions | yes | yes | yes | yes | not modelled |
+| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 | not modelled |
+| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | 16.5 uA at tt | not modelled |
+| supply current with EN low, 27 C | 0.1 uA at most | 4.1e-5 uA (0.015 uA at 150 C) | typical only | 3.4e-5 uA at tt | not modelled |
+| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.0 us | 9.3 us at most | 8.4 us at most | not modelled |
+| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 8.9 us | 11.6 us at most | 10.3 us at most | not modelled |
+| bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 2.9, 2.6, 0.6 us | 7.9 us at most | 7.8 us at most | not modelled |
+| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -13.3 to -13.0 dB | not modelled |
+| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.77 V | 0.79 V at most | 0.83 V at most | not modelled |
+| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | high | not modelled |
+| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 0.97 of VDD | high, lowest 0.96 of VDD | high, no glitch | not modelled |
+| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 0.95 of VDD | lowest 0.93 of VDD | lowest 1.0 of VDD | not modelled |
+| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | 0 C | not modelled |
+| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.2 uA | typical only | 17.1 uA at tt | not modelled |
+| EN at 0.3 VDD stops the macro | yes | yes | yes | yes | not modelled |
+| 1 ms edges on EN and RSEL: state read, macro stopped by EN | yes | yes | yes | not run | not modelled |
+| highest supply current on those 1 ms edges | 1000 uA at most | 492 uA | 251 to 625 uA | not run | not modelled |
+| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | fast: 122.9 / 142.6 C | not modelled |
 
-Both configurations end SIGNOFF PASS. The main one is of kind models, as locked, and simulates
-the schematics, while the drawn core's own configuration holds DRC, LVS and its trip row on the
-extracted core. The specification also asks for every trip row on the extracted core, and that
-stays open in `signoff/pending`, which `make test` prints: with the extracted core in every row,
-the .dc temp sweeps stalled at the hysteresis jump in one corner of each full run and in 4 of
-the 30 mismatch samples (doc/design_notes.rst, "DC sweeps stopped at the hysteresis jump on the
-extracted core"). Slow input ramps on EN and RSEL stand there too.
+Both configurations end SIGNOFF PASS. The main one is of kind models, as locked, and every row
+simulates the extracted core beside the bias core's schematic; the bias core is not drawn. The
+drawn core's own configuration holds DRC, LVS and its trip row on the extracted core.
+`signoff/pending`, which `make test` prints, holds no open item.
 
 ## Model
 
@@ -143,18 +147,20 @@ draws T1 one unit low and is caught by LVS.
 Two commands do the set-up and the checks on a fresh machine:
 
 ```
-make typ     # netlists the schematics, then the sweep at the typical corner
+make typ     # netlists the schematics, draws and extracts the core, then the sweep at the typical corner
 make test    # draws the core, unit tests and rule scripts, signoff run on every configuration, the open items
 ```
 
 `make corners CORNER=slow` repeats the sweep at one corner (tt, slow, fast, fast_lowv,
 slow_highv). `make model` runs bench model at tt, or at `CORNER=`, and prints the model's trips,
 releases, hysteresis, noise estimate and its error against the transistors. `make mc` runs bench
-trip on the schematics over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
+trip on the extracted core over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
 95 % interval and the extreme samples, then each block's share of the sigma from the model; both
 records are written to `doc/mc/`. `make datasheet` writes `doc/datasheet.md` and its plots from
 the last sign-off runs (it starts them where `build/` has none), the model's records and
-`doc/mc/`. `make pex` extracts the core and runs bench trip on it at tt. `make crossings` runs the
+`doc/mc/`. `make extracted` writes the netlist that every row simulates, `build/pex/tsd_core.spice`:
+signoff's extraction of the drawn core with the schematic's selft=0 added to each npn13G2 unit
+(`layout/selft.py`). `make pex` writes it and runs bench trip on it at tt. `make crossings` runs the
 benches at the crossings of the ranges (doc/corners.rst), and `make gummel` records the unit
 npn13G2 Gummel run.
 
@@ -178,10 +184,10 @@ npn13G2 Gummel run.
 |---|---|
 | `xschem/` | tsd_bias, tsd_comp and tsd_core schematics and symbols |
 | `netlist/tsd_top.spice` | the top level, written by hand |
-| `benches/` | ngspice decks: sweep, trip, trip_leak, step, idd, startup, startup_band, gummel; the crossings configuration |
+| `benches/` | ngspice decks: sweep, trip, trip_leak, step, idd, startup, startup_band, input_edge, gummel; the crossings configuration |
 | `meas/` | the measurement scripts that the benches call, and the bias-loop bench |
 | `model/` | the trip model, its block runs, bench model and the mismatch shares |
-| `layout/` | the core's Magic script, the EXTBlock step and the rule scripts |
+| `layout/` | the core's Magic script, the EXTBlock step, the selft=0 step of the extraction and the rule scripts |
 | `signoff/` | the configurations of the macro and of the drawn core, their locked limits and the open items (`pending`) |
 | `doc/` | design notes, the design review, corners and mismatch, the datasheet with its generator and plots, the mismatch records (`doc/mc/`), the picture of the drawn core and its generator |
 | `tests/` | unit tests of the measurement scripts, their inputs and the planted faults |

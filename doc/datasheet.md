@@ -14,7 +14,7 @@ Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, bu
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TSD_N | output | low while the die is hot, CMOS, rail to rail |
 
-EN and RSEL are static 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. After EN rises or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high until then.
+EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, most while EN falls. After EN rises or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high until then.
 
 ## Operating conditions
 
@@ -30,55 +30,57 @@ The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The tempera
 
 ## Sign-off
 
-The last run of `signoff run signoff/tsd.toml` ended SIGNOFF PASS, and the last run of `signoff run signoff/tsd_core.toml` ended SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit.
+The last run of `signoff run signoff/tsd.toml` ended SIGNOFF PASS, and the last run of `signoff run signoff/tsd_core.toml` ended SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit. In `signoff/tsd.toml` tsd_core is simulated from its extracted layout, and tsd_bias, which is not drawn, from its schematic; the sign-off status of its rows reads 'met on the schematic' because tsd_bias has no layout.
 
 ## Main figures
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | 117 to 133 C | 128.1 C | 123.7 to 128.1 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 148.3 C | 144.9 to 148.3 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 18 C | 17.8 to 18 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 17 C | 17 to 18 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.0896 C |  | schematic | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
-| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 0.84462 C |  | schematic | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
-| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.513 uA |  | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 3.4279e-05 uA |  | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 8.396 us | 0 to 8.396 us over 15 runs | schematic | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
-| TSD_N valid after EN rises | 20 us at most | 10.282 us | 0 to 10.282 us over 15 runs | schematic | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
-| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.805 us | 0.485 to 7.805 us over 15 runs | schematic | signoff run signoff/tsd.toml, corner slow, temp=-40 | met on the schematic |
+| Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | 117 to 133 C | 128.1 C | 123.7 to 128.1 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
+| Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 148.3 C | 144.9 to 148.3 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
+| Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 18 C | 17.8 to 18 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 17 C | 17 to 18 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
+| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.1104 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
+| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 0.85234 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
+| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.53 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 4.1307e-05 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 9.252 us | 0 to 9.252 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
+| TSD_N valid after EN rises | 20 us at most | 11.603 us | 0 to 11.603 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
+| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.925 us | 0.596 to 7.925 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=-40 | met on the schematic |
 
 ![Trip and release at each corner](datasheet_corners.png)
 
-The plot shows the rising trip and the release (trip less hysteresis) at each corner, from signoff run signoff/tsd.toml on the schematic netlist.
+The plot shows the rising trip and the release (trip less hysteresis) at each corner, from signoff run signoff/tsd.toml on the extracted tsd_core netlist.
 
 ## Further rows
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Whole macro trips and releases, typical corner | yes | yes |  | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Whole macro trips and releases, every corner | yes | yes | yes in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Glitches on TSD_N from a 300 mV, 1 ns supply step at trip -10 C and +10 C | none | 0 | 0 in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N reads high after the supply ramp at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | schematic | signoff run signoff/tsd.toml, corner tt, temp=-40 | met on the schematic |
-| TSD_N reads low after the supply ramp at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
-| TSD_N reads high after EN rises at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | schematic | signoff run signoff/tsd.toml, corner tt, temp=-40 | met on the schematic |
-| TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
-| Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.997 dB | -13.294 to -12.997 dB over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.834 V | 0.4489 to 0.834 V over 15 runs | schematic | signoff run signoff/tsd.toml, corner slow_highv, temp=-40 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.56299 V | 0.53326 to 0.56299 V over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow_highv | met on the schematic |
-| Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.0928 C |  | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt, en_check=1 | met on the schematic |
-| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.137 uA |  | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | schematic | signoff run signoff/tsd.toml, corner fast | met on the schematic |
-| Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | schematic | signoff run signoff/tsd.toml, corner fast | met on the schematic |
-| TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 1 of VDD | 1 to 1 of VDD over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Lowest TSD_N over VDD after supply dips to 0.25 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 1 of VDD | 1 to 1 of VDD over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV in all 5 runs | schematic | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1332 C | 0.0701 to 0.1332 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner fast_lowv | met on the schematic |
+| Whole macro trips and releases, typical corner | yes | yes |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Whole macro trips and releases, every corner | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Glitches on TSD_N from a 300 mV, 1 ns supply step at trip -10 C and +10 C | none | 0 | 0 in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| TSD_N reads high after the supply ramp at -40 C and 27 C | 0.9 of VDD at least | 0.9999 of VDD | 0.9999 to 1 of VDD over 10 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=-40 | met on the schematic |
+| TSD_N reads low after the supply ramp at 165 C | 0.1 of VDD at most | 0 of VDD | -0.0001 to 0 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
+| TSD_N reads high after EN rises at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=-40 | met on the schematic |
+| TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
+| Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.997 dB | -13.294 to -12.997 dB over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
+| Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.7878 V | 0.4465 to 0.7878 V over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, temp=-40 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.56117 V | 0.53323 to 0.56117 V over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv | met on the schematic |
+| Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.0929 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, en_check=1 | met on the schematic |
+| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.154 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| With 1 ms edges, TSD_N reads its state after EN rises and through an RSEL edge, and EN falling stops the macro | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, edge=1m | met on the schematic |
+| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 625.09 uA | 251.01 to 625.09 uA over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met on the schematic |
+| Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
+| Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
+| TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 0.96329 of VDD | 0.96329 to 0.98225 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv | met on the schematic |
+| Lowest TSD_N over VDD after supply dips to 0.25 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 0.93048 of VDD | 0.93048 to 0.98003 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
+| Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
+| Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1332 C | 0.0709 to 0.1332 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast_lowv | met on the schematic |
 
 ### Stretch goals
 
@@ -86,14 +88,14 @@ Stretch rows are printed and gate nothing.
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Rising trip, RSEL=0, within 5 C over all corners, extracted | 120 to 130 C | 128.1 C | 123.7 to 128.1 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
-| Rising trip, RSEL=1, within 5 C over all corners, extracted | 140 to 150 C | 148.3 C | 144.9 to 148.3 C over 5 runs | schematic | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
+| Rising trip, RSEL=0, within 5 C over all corners, extracted | 120 to 130 C | 128.1 C | 123.7 to 128.1 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
+| Rising trip, RSEL=1, within 5 C over all corners, extracted | 140 to 150 C | 148.3 C | 144.9 to 148.3 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
 
 ## Trip model
 
 The model predicts the trip and the release from VA, the voltage across R1, the string and mirror ratios and the comparator offset, each taken from block simulations at the same corner. Its figures are set beside those of the transistors. The transistors' trip is the one that the model bench simulates at that corner, and their release is the rising trip less the hysteresis from bench sweep of the same sign-off run. An error is the model less the transistors.
 
-The model figures come from signoff run signoff/tsd.toml, bench model (source model) at the corner of each line, and the transistor figures from the same run on the schematic netlist.
+The model figures come from signoff run signoff/tsd.toml, bench model (source model) at the corner of each line, and the transistor figures from the same run on the extracted tsd_core netlist.
 
 | corner | RSEL | trip, model (C) | trip, transistors (C) | error (C) | release, model (C) | release, transistors (C) | error (C) |
 |---|---|---|---|---|---|---|---|
@@ -112,11 +114,11 @@ The trip noise is an estimate from the comparator's .noise over 1 Hz to 10 kHz, 
 
 | corner | trip noise, RSEL low (C rms, estimate) | trip noise, RSEL high (C rms, estimate) | comparator input noise (uV rms) | comparator offset (mV) |
 |---|---|---|---|---|
-| tt | 0.009 | 0.008 | 27.5 | -0.01 |
-| slow | 0.009 | 0.007 | 28.2 | -0.01 |
-| fast | 0.009 | 0.008 | 26.7 | -0.01 |
-| fast_lowv | 0.009 | 0.008 | 26.5 | -0.01 |
-| slow_highv | 0.009 | 0.008 | 28.5 | -0.01 |
+| tt | 0.009 | 0.008 | 27.4 | -0.01 |
+| slow | 0.009 | 0.007 | 28.1 | -0.01 |
+| fast | 0.009 | 0.008 | 26.6 | -0.01 |
+| fast_lowv | 0.009 | 0.008 | 26.4 | -0.01 |
+| slow_highv | 0.009 | 0.007 | 28.4 | -0.01 |
 
 ![VB_sel and VA against temperature at tt](datasheet_vb_va.png)
 
@@ -128,25 +130,25 @@ The npn13G2 model card is stated for -40 to 125 C and a VBE of 0.65 to 0.96 V. T
 
 ## Mismatch
 
-The rising trip was simulated over 200 fixed mismatch seeds at tt on the schematic netlist (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, schematic netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
+The rising trip was simulated over 200 fixed mismatch seeds at tt on the extracted netlist (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, extracted core netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
 
 | RSEL | samples | mean (C) | sigma (C) | sigma, 95 % interval (C) | lowest (C) | highest (C) | limit on sigma |
 |---|---|---|---|---|---|---|---|
-| 0 | 200 | 125.12 | 1.31 | 1.20 to 1.46 | 121.62 | 128.62 | 2 C at most |
-| 1 | 200 | 146.05 | 1.04 | 0.94 to 1.15 | 143.38 | 148.88 | 2 C at most |
+| 0 | 200 | 125.23 | 1.22 | 1.11 to 1.36 | 121.88 | 128.38 | 2 C at most |
+| 1 | 200 | 146.13 | 0.94 | 0.86 to 1.05 | 143.62 | 148.62 | 2 C at most |
 
-Each block's share of the trip sigma comes from the model with only that block mismatched (generated by make mc (python3 -m model.shares): model block runs of build/signoff/tsd.sim.model/spec/model/tt, seeds 1 to 100, offset by 100000 for each block, at tt, schematic netlists). The last line is the sigma of the transistors over the 200 seeds.
+Each block's share of the trip sigma comes from the model with only that block mismatched (generated by make mc (python3 -m model.shares): model block runs of build/signoff/tsd.sim.model/spec/model/tt, seeds 1 to 100, offset by 100000 for each block, at tt, extracted core netlists). The last line is the sigma of the transistors over the 200 seeds.
 
 | block | share, RSEL low (C) | share, RSEL high (C) | source |
 |---|---|---|---|
-| dVBE pair, Q1 and Q2 | 1.10 | 0.85 | model |
-| PMOS mirror ratio | 0.39 | 0.28 | model |
-| rppd string ratio | 0.19 | 0.15 | model |
+| dVBE pair, Q1 and Q2 | 1.11 | 0.85 | model |
+| PMOS mirror ratio | 0.41 | 0.30 | model |
+| rppd string ratio | 0.15 | 0.12 | model |
 | VA array | 0.29 | 0.26 | model |
-| comparator offset | 0.56 | 0.48 | model |
-| model, all blocks | 1.37 | 1.08 | model |
-| blocks in quadrature | 1.34 | 1.06 | model |
-| transistors, 200 seeds | 1.31 | 1.04 | schematic |
+| comparator offset | 0.53 | 0.45 | model |
+| model, all blocks | 1.30 | 1.03 | model |
+| blocks in quadrature | 1.33 | 1.05 | model |
+| transistors, 200 seeds | 1.22 | 0.94 | extracted |
 
 ![Rising trips over 200 mismatch seeds](datasheet_mc.png)
 
@@ -171,8 +173,7 @@ tsd_core, which holds the comparator, the sensing branches, the rppd string, the
 
 The sign-off lists these items as open in signoff/pending.
 
-- `slow_input_ramp`, open: an EN ramp of 1 ms through the input threshold stalls the solver near 0.52 VDD at the fast corner and 150 C, and the buffers' second inverters draw up to 293 uA while the first stage passes mid-supply; no row yet (doc/design_review.rst, R7-3 and R7-4)
-- `rows_on_schematic`, open: signoff/tsd.toml simulates the core's schematic, not its extraction. With the extracted core, .dc temp sweeps stalled at the hysteresis jump or at a fresh operating point in one of the five corners (slow in one full run, slow_highv in the next) and in 4 of the 30 mismatch samples, after three attempts at the solver settings (doc/design_notes.rst). The drawn core meets trip_125_core on its extraction at tt, slow and fast (signoff/tsd_core.toml). The same stall left bench step without a figure at the fast, 2.7 V, 165 C crossing with wcs passives (doc/corners.rst)
+- none
 
 These checks failed or gave no value in the last runs.
 
