@@ -12,23 +12,15 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.blocks import logical_lines  # noqa: E402  (joins '+' continuation lines)
+
 DEVICE = re.compile(r"^x\S*\s.*\snpn13g2(\s|$)", re.IGNORECASE)
 SELFT = re.compile(r"\sselft\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class NetlistError(Exception):
     pass
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined, so that each device is one line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def without_self_heating(text):
