@@ -350,7 +350,8 @@ the bias core's schematic and with the schematics alone. Five cases failed.
        EN shows one clean threshold each way.
      - behaviour on a slow EN edge unknown
      - The datasheet allows edges of up to 1 ms on EN and RSEL. Bench input_edge drives EN up,
-       RSEL up and EN down with that edge, starting from zero supply with EN low, and it ran
+       RSEL up and down, and EN down with that edge, starting from zero supply with EN low, and
+       it ran
        without a stall at every corner. Why the review's ramp stalled was not found. A first
        version of the bench, starting from full supply with EN low, stalled in its first
        operating point at slow_highv; starting from zero supply mended that. No Schmitt stage

@@ -62,6 +62,13 @@ def test_a_glitch_on_the_rsel_edge_fails(tmp_path):
     assert figures["edge_ok"] == 0
 
 
+def test_a_wrong_state_after_rsel_falls_fails(tmp_path):
+    # with 10 us edges RSEL is back low at 77 us and EN starts to fall at 98 us
+    late = GOOD.replace(": v(VDD)\n", ": (time > 80u && time < 98u) ? 0 : v(VDD)\n")
+    figures, _ = run(tmp_path, late)
+    assert figures["edge_ok"] == 0
+
+
 def test_missing_macro_gives_no_figure(tmp_path):
     figures, done = run(tmp_path, None)
     assert "edge_ok" not in figures
