@@ -351,14 +351,13 @@ the bias core's schematic and with the schematics alone. Five cases failed.
      - behaviour on a slow EN edge unknown
      - The datasheet allows edges of up to 1 ms on EN and RSEL. Bench input_edge drives EN up,
        RSEL up and down, and EN down with that edge, starting from zero supply with EN low, and
-       it ran
-       without a stall at every corner. Why the review's ramp stalled was not found. A first
-       version of the bench, starting from full supply with EN low, stalled in its first
+       it ran without a stall at every corner. Why the review's ramp stalled was not found. A
+       first version of the bench, starting from full supply with EN low, stalled in its first
        operating point at slow_highv; starting from zero supply mended that. No Schmitt stage
        was added: the macro reads its state through such edges without one.
      - project row input_edge, every corner
-     - met on the extracted core: 1 ms edges at all five corners (signoff run signoff/tsd.toml,
-       extracted core beside the bias core's schematic)
+     - met on the extracted core: 1 ms edges at all five corners (CI run of commit c3e6093,
+       signoff run signoff/tsd.toml, extracted core beside the bias core's schematic)
    * - R7-4
      - The same slow ramps: the second inverters of the enable and range buffers conduct while
        the first stage's output passes mid-supply, 293 uA at the peak on EN and 248 uA on RSEL
@@ -368,9 +367,9 @@ the bias core's schematic and with the schematics alone. Five cases failed.
        project row holds it under 1 mA on 1 ms edges
      - project row input_edge_current, every corner
      - met on the extracted core: 251 to 625 uA on 1 ms edges over the five corners, the
-       highest at slow_highv, each while EN falls; 102 to 292 uA while EN rises and 100 to 244 uA
-       while RSEL rises (signoff run signoff/tsd.toml, extracted core beside the bias core's
-       schematic, read from the bench's waveforms)
+       highest at slow_highv, each while EN falls; 102 to 292 uA while EN rises and 100 to 247 uA
+       while RSEL rises or falls (CI run of commit c3e6093, signoff run signoff/tsd.toml,
+       extracted core beside the bias core's schematic, read from the bench's waveforms)
    * - R7-5
      - The start-up bench's 20 ns EN edges: with MCH and the wiring of the extracted core, 10 ns
        edges run clean at fast and 165 C (TSD_N valid 6.9 us after EN).

@@ -70,8 +70,8 @@ The plot shows the rising trip and the release (trip less hysteresis) at each co
 | Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, en_check=1 | met on the schematic |
 | Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.154 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
 | The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| With 1 ms edges, TSD_N reads its state after EN rises and through an RSEL edge, and EN falling stops the macro | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, edge=1m | met on the schematic |
-| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 625.09 uA | 251.01 to 625.09 uA over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met on the schematic |
+| With 1 ms edges, TSD_N reads its state after EN rises and through RSEL rising and falling, and EN falling stops the macro | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, edge=1m | met on the schematic |
+| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 625.44 uA | 251.06 to 625.44 uA over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met on the schematic |
 | Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
 | Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
 | TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
