@@ -64,14 +64,15 @@ def subcircuit(text, cell):
 
 
 def device(line):
-    """Name, nets and model of a device line (X, M, Q or R), or None for anything else."""
+    """Name, nets and model of a device line (X, M, Q or R), or None for anything else. The
+    extraction's Rfloat lines are signoff's shunts on floating nets, no device of a block."""
     tokens = line.split()
     if not tokens or tokens[0][0].lower() not in "xmqr" or tokens[0].lower().startswith("rfloat"):
         return None
+    if tokens[0][0].lower() == "r":
+        return tokens[0], tokens[1:3], "resistor"
     named = [index for index, token in enumerate(tokens) if "=" in token]
     last = (named[0] if named else len(tokens)) - 1
-    if tokens[0][0].lower() == "r" and not named:
-        return tokens[0], tokens[1:3], "resistor"
     return tokens[0], tokens[1:last], tokens[last].lower()
 
 
@@ -113,7 +114,7 @@ def comparator_cell(text, cell="tsd_core"):
     if re.search(r"^\s*\.subckt\s+tsd_comp\s", text, re.IGNORECASE | re.MULTILINE):
         return ""
     own = {net.lower() for net in COMPARATOR_NETS}
-    devices = []
+    devices, touched, inner_seen = [], set(), False
     for line in subcircuit(text, cell):
         found = device(line)
         if not found:
@@ -122,9 +123,10 @@ def comparator_cell(text, cell="tsd_core"):
         inner = {net for net in nets if net.startswith(COMPARATOR_INNER)}
         if (inner or "hot" in nets) and nets <= own | inner:
             devices.append(line)
-    if not any(COMPARATOR_INNER in line.lower() for line in devices):
+            touched |= nets
+            inner_seen = inner_seen or bool(inner)
+    if not inner_seen:
         raise ModelError(f"no tsd_comp in the netlist and no {COMPARATOR_INNER}* net in {cell}")
-    touched = {net.lower() for line in devices for net in device(line)[1]}
     for net in COMPARATOR_NETS:
         if net.lower() not in touched:
             raise ModelError(f"comparator of {cell}: no device touches {net}")

@@ -171,6 +171,13 @@ def test_extract_keeps_a_leg_and_drops_devices_that_reach_outside():
     assert names == ["X0", "X1", "X4", "X5", "X6"]
 
 
+def test_device_reads_nets_and_model():
+    assert blocks.device("X0 VDD VPB ds VDD sg13_hv_pmos ad=1p w=10u") == ("X0", ["VDD", "VPB", "ds", "VDD"], "sg13_hv_pmos")
+    assert blocks.device("XCOMP VDD VSS ENB INP VA VPB VPC HOT tsd_comp")[2] == "tsd_comp"
+    assert blocks.device("R1 a b r=1k") == ("R1", ["a", "b"], "resistor")
+    assert blocks.device("Rfloat0 n 0 1e15") is None and blocks.device("Cw0 a b 1f") is None
+
+
 def test_extract_fails_on_a_missing_block_or_port():
     with pytest.raises(ModelError, match="npn13g2"):
         blocks.extract(NETLIST, blocks.VA_ARRAY, "model_va")
