@@ -10,7 +10,7 @@ cload TSD_N 0 100f
 x1 VDD 0 EN RSEL TSD_N tsd_top
 
 * start every operating point near the running bias; the post script checks that it got there
-.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.xbias.x1)=1.3 v(x1.xbias.vbn)=0.6
+.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.x1)=1.3 v(x1.xbias.vbn)=0.6
 + v(x1.xbias.vnb)=0.7 v(x1.startup)=0
 
 .control

@@ -79,7 +79,7 @@ xqleak61 x1.xbias.c2 x1.xbias.c2 x1.xbias.c2 0 npn13G2 Nx=1 selft=0
 xqleak62 x1.xbias.c2 x1.xbias.c2 x1.xbias.c2 0 npn13G2 Nx=1 selft=0
 xqleak63 x1.xbias.c2 x1.xbias.c2 x1.xbias.c2 0 npn13G2 Nx=1 selft=0
 
-.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.xbias.x1)=1.3 v(x1.xbias.vbn)=0.6
+.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.x1)=1.3 v(x1.xbias.vbn)=0.6
 + v(x1.xbias.vnb)=0.7 v(x1.startup)=0
 
 .include benches/trip_sweeps.inc

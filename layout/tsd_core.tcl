@@ -71,12 +71,12 @@ namespace eval core {
         bus_width    0.3
         block_gap    2.0
     }
-    variable mos_pins {VDD VSS EN RSEL VPB VPC STARTUP TSD_N VB T1 INP VA RDY}
+    variable mos_pins {VDD VSS EN RSEL VPB VPC STARTUP TSD_N X1 VB T1 INP VA RDY}
 
     # top level: space between parts, channel columns from the arrays to the mos part
     variable part_gap 1.5
-    variable channel_nets {VSS E2 INP RDY VB STARTUP EN RSEL TSD_N VDD VPB VPC}
-    variable ports {VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N}
+    variable channel_nets {VSS E2 INP RDY VB STARTUP EN RSEL TSD_N X1 VDD VPB VPC}
+    variable ports {VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1}
 }
 
 # drawing helpers
@@ -163,16 +163,23 @@ proc core::mirror_rows {} {
     variable size
     set mirror {}
     set cascode {}
-    foreach {name drain cascode_name cascode_drain w} [list \
-            DMIR0 VDD DCAS0 VDD $size(w_unit) \
-            MT DT MTC TAIL $size(w_unit) \
-            MPD DD MPDC VA $size(w_unit) \
-            MPS1 DS MPSC1 VB $size(w_unit) \
-            MP2 D2 MPC2 VPB $size(w_unit) \
-            MPS0 DS MPSC0 VB $size(w_unit) \
-            MPH DH MPHC CH $size(w_hysteresis) \
-            M6 HOT DCAS1 VDD $size(w_unit) \
-            DMIR1 VDD DCAS2 VDD $size(w_unit)] {
+    # mp2 at the centroid of the sense units and of mp1's eight
+    set units [list DMIR0 VDD DCAS0 VDD $size(w_unit) \
+        MT DT MTC TAIL $size(w_unit) \
+        MPD DD MPDC VA $size(w_unit)]
+    for {set k 0} {$k < 4} {incr k} {
+        lappend units MP1_$k D1 MPC1_$k X1 $size(w_unit)
+    }
+    lappend units MPS1 DS MPSC1 VB $size(w_unit) \
+        MP2 D2 MPC2 VPB $size(w_unit) \
+        MPS0 DS MPSC0 VB $size(w_unit)
+    for {set k 4} {$k < 8} {incr k} {
+        lappend units MP1_$k D1 MPC1_$k X1 $size(w_unit)
+    }
+    lappend units MPH DH MPHC CH $size(w_hysteresis) \
+        M6 HOT DCAS1 VDD $size(w_unit) \
+        DMIR1 VDD DCAS2 VDD $size(w_unit)
+    foreach {name drain cascode_name cascode_drain w} $units {
         set gate [expr {$drain eq "VDD" ? "VDD" : "VPB"}]
         lappend mirror [list $name p $w $size(l_mirror) $drain $gate VDD VDD]
         if {$cascode_drain eq "VDD"} {
@@ -209,7 +216,8 @@ proc core::logic_rows {} {
     variable size
     set p [list \
         [list MOP p $size(w_up) $size(l_switch) TSD_N HOT VDD VDD] \
-        [list MPHS p $size(w_switch) $size(l_switch) T1 TSD_N CH VDD] \
+        [list MHIP p $size(w_switch) $size(l_switch) HOTB HOT VDD VDD] \
+        [list MPHS p $size(w_switch) $size(l_switch) T1 HOTB CH VDD] \
         [list MPHD p $size(w_switch) $size(l_switch) VSS HOT CH VDD] \
         [list MT0P p $size(w_switch) $size(l_switch) VB RSELI INP VDD] \
         [list MT1P p $size(w_switch) $size(l_switch) T1 RSELB INP VDD] \
@@ -224,6 +232,7 @@ proc core::logic_rows {} {
         [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY VDD VDD]]
     set n [list \
         [list MON n $size(w_down) $size(l_switch) TSD_N HOT VSS VSS] \
+        [list MHIN n $size(w_switch) $size(l_switch) HOTB HOT VSS VSS] \
         [list MHOLD n $size(w_switch) $size(l_switch) HOT HOLD VSS VSS] \
         [list MT0N n $size(w_switch) $size(l_switch) VB RSELB INP VSS] \
         [list MT1N n $size(w_switch) $size(l_switch) T1 RSELI INP VSS] \
@@ -434,9 +443,9 @@ proc core::draw_mos {} {
     lappend blocks [list tsd_core_mirror [draw_block tsd_core_mirror [list \
         [list channel top {VPB VDD}] \
         [list row mirror $mirror] \
-        [list channel middle {D2 DS DD DH DT HOT VPC}] \
+        [list channel middle {D1 D2 DS DD DH DT HOT VPC}] \
         [list row cascode $cascode] \
-        [list channel bottom {VPB VB VA CH TAIL VDD}]] 1]]
+        [list channel bottom {VPB X1 VB VA CH TAIL VDD}]] 1]]
 
     lassign [comparator_rows] pair load
     lappend blocks [list tsd_core_comp [draw_block tsd_core_comp [list \
@@ -451,8 +460,8 @@ proc core::draw_mos {} {
     lappend blocks [list tsd_core_logic [draw_block tsd_core_logic [list \
         [list channel top {VSS VPB VDD}] \
         [list row p $p] \
-        [list channel p_side {CH T1 TSD_N HOT VB INP RSEL RSELX RSELI RSELB EN ENX ENI ENB RDY HOLD}] \
-        [list channel n_side {TSD_N HOT HOLD VB T1 INP RSEL RSELX RSELN RSELI RSELB EN ENX ENI ENB RDY STARTUP}] \
+        [list channel p_side {CH T1 TSD_N HOTB HOT VB INP RSEL RSELX RSELI RSELB EN ENX ENI ENB RDY HOLD}] \
+        [list channel n_side {TSD_N HOTB HOT HOLD VB T1 INP RSEL RSELX RSELN RSELI RSELB EN ENX ENI ENB RDY STARTUP}] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
 
@@ -1000,7 +1009,7 @@ proc core::draw_top {} {
     # mos part, with T1 straight across to the string
     set mos_x [expr {$x + 0.2}]
     place tsd_core_mos $mos_x 0
-    foreach net {STARTUP RDY EN RSEL INP VB TSD_N T1 VDD VPB VSS VA VPC} {
+    foreach net {STARTUP RDY EN RSEL INP VB TSD_N X1 T1 VDD VPB VSS VA VPC} {
         lassign [label_box tsd_core_mos $net] - y1 - y2
         set mos($net) [expr {($y1 + $y2) / 2.0}]
     }
@@ -1066,7 +1075,7 @@ proc core::draw_top {} {
     run_y $column(VSS) 0.15 $y
 
     # mos pins, and the ports at the bottom edge
-    foreach net {STARTUP RDY EN RSEL INP VB TSD_N VDD VPB VSS VPC} {
+    foreach net {STARTUP RDY EN RSEL INP VB TSD_N X1 VDD VPB VSS VPC} {
         if {$net in $ports && $net ne "VSS"} {run_y $column($net) 0.15 $mos($net)}
         via via2 $column($net) $mos($net)
         run_x $column($net) $mos_pin $mos($net)

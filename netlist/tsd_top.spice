@@ -1,9 +1,10 @@
 * bamvane thermal-shutdown macro, top level
 .subckt tsd_top VDD VSS EN RSEL TSD_N
-xbias VDD VSS EN VPB VPC STARTUP E2 tsd_bias
-xcore VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N tsd_core
+xbias VDD VSS EN VPB VPC STARTUP E2 X1 tsd_bias
+xcore VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1 tsd_core
 * wire estimates, bias lines across the macro
 xcw_vpb VPB VDD cparasitic c=20f
 xcw_vpc VPC VDD cparasitic c=20f
 xcw_e2 E2 VSS cparasitic c=20f
+xcw_x1 X1 VSS cparasitic c=20f
 .ends tsd_top

@@ -12,14 +12,6 @@ N -620 30 -620 50 {lab=ENX}
 N -680 80 -660 80 {lab=EN}
 N -620 110 -620 130 {lab=VSS}
 N -620 80 -560 80 {lab=VSS}
-N -260 -270 -260 -250 {lab=D1}
-N -320 -300 -300 -300 {lab=VPB}
-N -260 -350 -260 -330 {lab=VDD}
-N -260 -300 -200 -300 {lab=VDD}
-N -260 -170 -260 -150 {lab=X1}
-N -320 -200 -300 -200 {lab=VPC}
-N -260 -250 -260 -230 {lab=D1}
-N -260 -200 -200 -200 {lab=VDD}
 N -260 -150 -260 -130 {lab=X1}
 N -320 -100 -300 -100 {lab=X1}
 N -260 -70 -260 -50 {lab=VBN}
@@ -92,12 +84,6 @@ N 1800 150 1800 170 {lab=VPB}
 N 1800 230 1800 250 {lab=VDD}
 N 2040 150 2040 170 {lab=VPC}
 N 2040 230 2040 250 {lab=VDD}
-N 1800 360 1800 380 {lab=X1}
-N 1800 440 1800 460 {lab=VSS}
-N 2040 360 2040 380 {lab=VPB}
-N 2040 440 2040 460 {lab=VDD}
-N 2280 360 2280 380 {lab=VPC}
-N 2280 440 2280 460 {lab=VDD}
 T {ports} -720 -460 0 0 0.4 0.4 {}
 C {iopin.sym} -640 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -640 -370 0 0 {name=p2 lab=VSS}
@@ -106,6 +92,7 @@ C {opin.sym} -640 -310 0 0 {name=p4 lab=VPB}
 C {opin.sym} -640 -280 0 0 {name=p5 lab=VPC}
 C {opin.sym} -640 -250 0 0 {name=p6 lab=STARTUP}
 C {iopin.sym} -640 -220 0 0 {name=p7 lab=E2}
+C {ipin.sym} -640 -190 0 0 {name=p8 lab=X1}
 T {enable buffer} -720 -130 0 0 0.4 0.4 {}
 T {long first stage: it switches near vdd/2 and draws
 under 0.5 ua with an input at 0.3 or 0.7 vdd} -720 -95 0 0 0.25 0.25 {}
@@ -119,15 +106,7 @@ C {lab_pin.sym} -680 80 0 0 {name=l5 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -620 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -560 80 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {ptat core} -360 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -280 -300 0 0 {name=MP1[7:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 -250 0 1 {name=l8 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -320 -300 0 0 {name=l9 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} -260 -350 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -200 -300 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -280 -200 0 0 {name=MPC1[7:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 -150 0 1 {name=l12 sig_type=std_logic lab=X1}
-C {lab_pin.sym} -320 -200 0 0 {name=l13 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} -200 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -280 -100 0 0 {name=MN1[7:0] l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -100 0 0 {name=l15 sig_type=std_logic lab=X1}
 C {lab_pin.sym} -260 -50 0 1 {name=l16 sig_type=std_logic lab=VBN}
@@ -146,10 +125,10 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 0 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 80 50 0 1 {name=l32 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 140 0 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {p = 8. units of 10u/10u, 100 um2 of
-gate for about 0.3 % matching} 280 -340 0 0 0.25 0.25 {}
-T {mn2 drives vpb. its pmos side, mp2 and its cascode,
-sits in tsd_core beside the sense units} 280 -240 0 0 0.25 0.25 {}
+T {x1 is fed by mp1 and its cascode, 8 units beside
+mp2 in tsd_core's mirror row, so the 8:1 ratio of
+the pair's currents lies in one drawn row} 280 -340 0 0 0.25 0.25 {}
+T {mn2 drives vpb, the gate line of that row} 280 -240 0 0 0.25 0.25 {}
 T {mn1 holds c2 near vbe1, mn2 cascodes q2.
 8 units of mn1 at 1 ua each match the
 current density of mn2} 280 -140 0 0 0.25 0.25 {}
@@ -244,19 +223,6 @@ C {lab_pin.sym} 1800 250 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2040 200 0 0 {name=CDC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2040 150 0 1 {name=l87 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 2040 250 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {wiring} 1680 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 410 0 0 {name=CW_X1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 360 0 1 {name=l89 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1800 460 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {wire estimate} 1705 404 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2040 410 0 0 {name=CW_VPB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2040 360 0 1 {name=l91 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 2040 460 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {wire estimate} 1945 404 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2280 410 0 0 {name=CW_VPC model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2280 360 0 1 {name=l93 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 2280 460 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {wire estimate} 2185 404 0 0 0.2 0.2 {}
 N -480 10 -480 30 {lab=ENI}
 N -540 -20 -520 -20 {lab=ENX}
 N -480 -70 -480 -50 {lab=VDD}

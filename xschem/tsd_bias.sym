@@ -25,6 +25,8 @@ L 4 100 30 120 30 {}
 B 5 117.5 27.5 122.5 32.5 {name=STARTUP dir=out}
 L 4 100 50 120 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=E2 dir=inout}
+L 4 -100 40 -120 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=X1 dir=in}
 T {VDD} -95 -26 0 0 0.2 0.2 {}
 T {VSS} -95 -6 0 0 0.2 0.2 {}
 T {EN} -95 14 0 0 0.2 0.2 {}
@@ -32,5 +34,6 @@ T {VPB} 95 -16 0 1 0.2 0.2 {}
 T {VPC} 95 4 0 1 0.2 0.2 {}
 T {STARTUP} 95 24 0 1 0.2 0.2 {}
 T {E2} 95 44 0 1 0.2 0.2 {}
+T {X1} -95 34 0 0 0.2 0.2 {}
 T {@symname} 0 -65 0 0 0.3 0.3 {hcenter=true}
 T {@name} 100 75 0 1 0.2 0.2 {}

@@ -37,7 +37,7 @@ N 40 -200 60 -200 {lab=VPC}
 N 100 -250 100 -230 {lab=DH}
 N 100 -200 160 -200 {lab=VDD}
 N 100 -70 100 -50 {lab=T1}
-N 40 -100 60 -100 {lab=TSD_N}
+N 40 -100 60 -100 {lab=HOTB}
 N 100 -150 100 -130 {lab=CH}
 N 100 -100 160 -100 {lab=VDD}
 N 460 -70 460 -50 {lab=VSS}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 40 -200 0 0 {name=l27 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 160 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -100 0 0 {name=MPHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -50 0 1 {name=l29 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 40 -100 0 0 {name=l30 sig_type=std_logic lab=TSD_N}
+C {lab_pin.sym} 40 -100 0 0 {name=l30 sig_type=std_logic lab=HOTB}
 C {lab_pin.sym} 160 -100 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -100 0 0 {name=MPHD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -50 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 600 360 0 0 {name=l93 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 660 410 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 360 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {output} 1080 260 0 0 0.4 0.4 {}
-T {drives the 100 ff on tsd_n} 1080 290 0 0 0.25 0.25 {}
+T {drives up to 2 pf and 1 ua on tsd_n} 1080 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 380 0 0 {name=MOP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 430 0 1 {name=l96 sig_type=std_logic lab=TSD_N}
 C {lab_pin.sym} 1120 380 0 0 {name=l97 sig_type=std_logic lab=HOT}
@@ -301,6 +301,7 @@ C {lab_pin.sym} -200 560 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {rdy is held at 0 while the bias core is not running,
 so a supply dropout that stops the core restarts the hold} -160 540 0 0 0.25 0.25 {}
 C {iopin.sym} -640 -160 0 0 {name=p9 lab=E2}
+C {opin.sym} -640 -130 0 0 {name=p10 lab=X1}
 T {enable buffer, rail to rail} -720 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -640 560 0 0 {name=MEPR l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -620 510 -620 530 {lab=VDD}
@@ -432,3 +433,45 @@ C {lab_pin.sym} -380 1270 0 1 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -320 1220 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {en low holds rselx high and opens the
 first stage, so a mid-level rsel draws nothing} -440 1280 0 0 0.25 0.25 {}
+T {bias core mirror} 1400 260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 380 0 0 {name=MP1[7:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1460 330 1460 350 {lab=VDD}
+N 1400 380 1420 380 {lab=VPB}
+N 1460 410 1460 430 {lab=D1}
+N 1460 380 1520 380 {lab=VDD}
+C {lab_pin.sym} 1460 330 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 380 0 0 {name=l177 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1460 430 0 1 {name=l178 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1520 380 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 500 0 0 {name=MPC1[7:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1460 450 1460 470 {lab=D1}
+N 1400 500 1420 500 {lab=VPC}
+N 1460 530 1460 550 {lab=X1}
+N 1460 500 1520 500 {lab=VDD}
+C {lab_pin.sym} 1460 450 0 1 {name=l180 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1400 500 0 0 {name=l181 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 1460 550 0 1 {name=l182 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1520 500 0 1 {name=l183 sig_type=std_logic lab=VDD}
+T {8 units for q1's 8 i2, in the row of mp2, so the
+8:1 ratio that sets the pair's current density
+is interdigitated. x1 returns to mn1 in tsd_bias} 1560 340 0 0 0.25 0.25 {}
+T {hysteresis switch drive} 1080 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 720 0 0 {name=MHIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1180 670 1180 690 {lab=VDD}
+N 1120 720 1140 720 {lab=HOT}
+N 1180 750 1180 770 {lab=HOTB}
+N 1180 720 1240 720 {lab=VDD}
+C {lab_pin.sym} 1180 670 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 720 0 0 {name=l185 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 1180 770 0 1 {name=l186 sig_type=std_logic lab=HOTB}
+C {lab_pin.sym} 1240 720 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 820 0 0 {name=MHIN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1180 770 1180 790 {lab=HOTB}
+N 1120 820 1140 820 {lab=HOT}
+N 1180 850 1180 870 {lab=VSS}
+N 1180 820 1240 820 {lab=VSS}
+C {lab_pin.sym} 1120 820 0 0 {name=l189 sig_type=std_logic lab=HOT}
+C {lab_pin.sym} 1180 870 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 820 0 1 {name=l191 sig_type=std_logic lab=VSS}
+T {mphs is driven from hot inside the core, so
+nothing hung on tsd_n enters the hysteresis loop} 1280 700 0 0 0.25 0.25 {}

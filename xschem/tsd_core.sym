@@ -29,7 +29,10 @@ L 4 100 0 120 0 {}
 L 4 100 40 120 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=E2 dir=inout}
 T {E2} 95 34 0 1 0.2 0.2 {}
+T {X1} 95 54 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=TSD_N dir=out}
+L 4 100 60 120 60 {}
+B 5 117.5 57.5 122.5 62.5 {name=X1 dir=out}
 T {VDD} -95 -56 0 0 0.2 0.2 {}
 T {VSS} -95 -36 0 0 0.2 0.2 {}
 T {EN} -95 -16 0 0 0.2 0.2 {}
