@@ -20,24 +20,41 @@ $(NETLIST_DIR)/tsd_core_lvs.spice: $(NETLIST_DIR)/tsd_core.spice $(NETLIST_DIR)/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS_DIR := build/gds
 
-layout: $(GDS_DIR)/tsd_core.gds
+DRAWN := tsd_core tsd_bias
+
+layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
+
+# magic draws a block from layout/CELL.tcl in a folder of its own
+define magic_draw
+	@rm -rf $(GDS_DIR)/magic/$(1) && mkdir -p $(GDS_DIR)/magic/$(1)
+	cd $(GDS_DIR)/magic/$(1) && $(MAGIC) $(CURDIR)/layout/$(1).tcl </dev/null > magic.log 2>&1 \
+	  || { tail -n 30 magic.log; echo "magic failed on $(1)" >&2; exit 1; }
+	test -s $(GDS_DIR)/magic/$(1)/$(1).gds || { tail -n 30 $(GDS_DIR)/magic/$(1)/magic.log; echo "magic wrote no $(1).gds" >&2; exit 1; }
+endef
 
 # magic writes rppd without its EXTBlock layer, which extblock.py adds
-$(GDS_DIR)/tsd_core.gds: layout/tsd_core.tcl layout/extblock.py
-	@rm -rf $(GDS_DIR)/magic && mkdir -p $(GDS_DIR)/magic
-	cd $(GDS_DIR)/magic && $(MAGIC) $(CURDIR)/layout/tsd_core.tcl </dev/null > magic.log 2>&1 \
-	  || { tail -n 30 magic.log; echo "magic failed on tsd_core" >&2; exit 1; }
-	test -s $(GDS_DIR)/magic/tsd_core.gds || { tail -n 30 $(GDS_DIR)/magic/magic.log; echo "magic wrote no tsd_core.gds" >&2; exit 1; }
-	python3 layout/extblock.py $(GDS_DIR)/magic/tsd_core.gds $@
+$(GDS_DIR)/tsd_core.gds: layout/tsd_core.tcl layout/draw.tcl layout/extblock.py
+	$(call magic_draw,tsd_core)
+	python3 layout/extblock.py $(GDS_DIR)/magic/tsd_core/tsd_core.gds $@
 
-# the project's extraction of the drawn core, which signoff/tsd.toml simulates: signoff's own
+# the bias core holds no rppd, so magic's GDS is taken as it is
+$(GDS_DIR)/tsd_bias.gds: layout/tsd_bias.tcl layout/draw.tcl
+	$(call magic_draw,tsd_bias)
+	cp $(GDS_DIR)/magic/tsd_bias/tsd_bias.gds $@
+
+# the project's extractions of the drawn blocks, which signoff/tsd.toml simulates: signoff's own
 # (Magic's), with the schematic's selft=0 on each npn13G2 unit
 PEX := build/pex/tsd_core.spice
-extracted: $(PEX)
+PEX_BIAS := build/pex/tsd_bias.spice
+extracted: $(PEX) $(PEX_BIAS)
 
 $(PEX): $(GDS_DIR)/tsd_core.gds $(NETLIST_DIR)/tsd_core_lvs.spice layout/selft.py model/blocks.py
 	signoff extract signoff/tsd_core.toml tsd_core
 	python3 layout/selft.py build/extracted/tsd_core.spice $@
+
+$(PEX_BIAS): $(GDS_DIR)/tsd_bias.gds $(NETLIST_DIR)/tsd_bias.spice layout/selft.py model/blocks.py
+	signoff extract -D extracted= signoff/tsd_bias.toml tsd_bias
+	python3 layout/selft.py build/extracted/tsd_bias.spice $@
 
 SIMULATED := extracted core beside the bias core's schematic
 
@@ -87,8 +104,10 @@ pex: netlist extracted
 
 # the project's own measure of two of the kit's layout rules
 rules: layout
-	python3 layout/check_latchup.py $(GDS_DIR)/tsd_core.gds tsd_core
-	python3 layout/check_wide_metal.py $(GDS_DIR)/tsd_core.gds tsd_core
+	@for cell in $(DRAWN); do \
+	  python3 layout/check_latchup.py $(GDS_DIR)/$$cell.gds $$cell || exit 1; \
+	  python3 layout/check_wide_metal.py $(GDS_DIR)/$$cell.gds $$cell || exit 1; \
+	done
 
 # once outside CI: the shortest benches where the ranges pull against each other
 crossings: netlist layout extracted

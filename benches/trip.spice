@@ -1,6 +1,8 @@
 bamvane rising trip, both range settings, from below the release
 .include netlist/tsd_top.spice
+* a configuration that lists a block replaces its copy here with its own
 .include build/netlist/tsd_bias.spice
+.include build/pex/tsd_core.spice
 
 .param en_level=1 en_check=0
 vflag ENCHECK 0 {en_check}

@@ -258,3 +258,37 @@ Fix
    The model takes VA through a cubic spline of the array's run at 5 C steps, like its other
    block curves. The error against the transistors' trip is then 0.07 to 0.13 C at the five
    corners (signoff sim signoff/tsd.toml model, schematic netlists).
+
+Start-up PMOS below the metal1 area rule
+----------------------------------------
+
+Symptom
+   The first drawn bias core failed the kit's DRC on M1.d (Metal1 area at least 0.09 um2) at
+   the drain and the source of MSP. A pad of 0.3 by 0.52 um centred on each contact then failed
+   M1.b (Metal1 space at least 0.18 um) against the gate contact bars.
+
+Cause
+   MSP is 0.3 um wide and 60 um long. The generator's drain and source Metal1 is then 0.3 by
+   0.21 um (0.063 um2), and the long gate carries Metal1 contact bars along both sides of the
+   channel, which begin 0.06 um beside the contact and 0.19 um above and below it.
+
+Fix
+   Each contact gets a 0.26 by 0.9 um pad that grows away from the gate, keeping 0.19 um from
+   the gate bars and the guard ring (layout/tsd_bias.tcl). DRC is then clean.
+
+Extraction of the bias core read its own output
+-----------------------------------------------
+
+Symptom
+   make extracted stopped at `signoff extract signoff/tsd_bias.toml tsd_bias` with "there is
+   no file build/pex/tsd_bias.spice".
+
+Cause
+   Where a configuration names its own extracted netlist, `signoff extract` checks and copies
+   that netlist in place of Magic's extraction. signoff/tsd_bias.toml names
+   build/pex/tsd_bias.spice, which is what layout/selft.py writes from Magic's extraction.
+
+Fix
+   The configuration takes the path from its [vars] entry extracted, and make extracted runs
+   the extraction with that entry emptied (-D extracted=), so Magic's netlist is written to
+   build/extracted/tsd_bias.spice and layout/selft.py adds selft=0 to it.

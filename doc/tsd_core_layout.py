@@ -4,9 +4,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds" / "tsd_core.gds"
-PNG = ROOT / "doc" / "tsd_core_layout.png"
-CELL = "tsd_core"
+CELLS = ("tsd_core", "tsd_bias")
 WIDTH = 900
 MARGIN = 2.0
 
@@ -25,8 +23,13 @@ LAYERS = [
 
 
 def main(argv):
-    source = Path(argv[1]) if len(argv) > 1 else GDS
-    target = Path(argv[2]) if len(argv) > 2 else PNG
+    # the picture of one drawn block, build/gds/CELL.gds to doc/CELL_layout.png
+    name = argv[1] if len(argv) > 1 else CELLS[0]
+    if len(argv) > 2 or name not in CELLS:
+        print(f"usage: tsd_core_layout.py [{' | '.join(CELLS)}]", file=sys.stderr)
+        return 2
+    source = ROOT / "build" / "gds" / f"{name}.gds"
+    target = ROOT / "doc" / f"{name}_layout.png"
     if not source.is_file():
         print(f"tsd_core_layout.py: no {source}; run make layout first", file=sys.stderr)
         return 2
@@ -38,9 +41,9 @@ def main(argv):
     view.set_config("cell-box-visible", "false")
     index = view.load_layout(str(source), False)
     layout = view.cellview(index).layout()
-    cell = layout.cell(CELL)
+    cell = layout.cell(name)
     if cell is None:
-        print(f"tsd_core_layout.py: no cell {CELL} in {source}", file=sys.stderr)
+        print(f"tsd_core_layout.py: no cell {name} in {source}", file=sys.stderr)
         return 2
     view.select_cell(cell.cell_index(), index)
     view.max_hier()

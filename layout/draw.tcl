@@ -413,10 +413,14 @@ proc draw::capacitor {name side x1 y1} {
     return [list $x1 $y1 [expr {$x1 + [plate $side]}] [expr {$y1 + [plate $side]}]]
 }
 
-# top plate out to the east on topmetal1, down to metal3 or metal2 at x y
+# top plate out to the east or west on topmetal1, down to metal3 or metal2 at x y
 proc draw::plate_tap {plate x y {bottom metal2}} {
     lassign $plate x1 y1 x2 y2
-    rect metal6 [expr {$x2 - 2.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    if {$x > $x2} {
+        rect metal6 [expr {$x2 - 2.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    } else {
+        rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x1 + 2.0}] [expr {$y + 1.0}]
+    }
     via via5 $x $y 1.0
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     stack $x $y $bottom
