@@ -26,12 +26,12 @@ def main(argv):
     # the picture of one drawn block, build/gds/CELL.gds to doc/CELL_layout.png
     name = argv[1] if len(argv) > 1 else CELLS[0]
     if len(argv) > 2 or name not in CELLS:
-        print(f"usage: tsd_core_layout.py [{' | '.join(CELLS)}]", file=sys.stderr)
+        print(f"usage: layout_picture.py [{' | '.join(CELLS)}]", file=sys.stderr)
         return 2
     source = ROOT / "build" / "gds" / f"{name}.gds"
     target = ROOT / "doc" / f"{name}_layout.png"
     if not source.is_file():
-        print(f"tsd_core_layout.py: no {source}; run make layout first", file=sys.stderr)
+        print(f"layout_picture.py: no {source}; run make layout first", file=sys.stderr)
         return 2
 
     view = lay.LayoutView()
@@ -43,7 +43,7 @@ def main(argv):
     layout = view.cellview(index).layout()
     cell = layout.cell(name)
     if cell is None:
-        print(f"tsd_core_layout.py: no cell {name} in {source}", file=sys.stderr)
+        print(f"layout_picture.py: no cell {name} in {source}", file=sys.stderr)
         return 2
     view.select_cell(cell.cell_index(), index)
     view.max_hier()
@@ -62,7 +62,7 @@ def main(argv):
     height = round(WIDTH * box.height() / box.width())
     view.zoom_box(box)
     view.save_image(str(target), WIDTH, height)
-    print(f"tsd_core_layout.py: {target} ({WIDTH} x {height} px, {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um)")
+    print(f"layout_picture.py: {target} ({WIDTH} x {height} px, {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um)")
     return 0
 
 
