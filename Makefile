@@ -35,7 +35,7 @@ $(GDS_DIR)/tsd_core.gds: layout/tsd_core.tcl layout/extblock.py
 PEX := build/pex/tsd_core.spice
 extracted: $(PEX)
 
-$(PEX): $(GDS_DIR)/tsd_core.gds $(NETLIST_DIR)/tsd_core_lvs.spice layout/selft.py model/blocks.py
+$(PEX): $(GDS_DIR)/tsd_core.gds $(NETLIST_DIR)/tsd_core_lvs.spice layout/selft.py meas/netlist.py
 	signoff extract signoff/tsd_core.toml tsd_core
 	python3 layout/selft.py build/extracted/tsd_core.spice $@
 

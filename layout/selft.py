@@ -13,14 +13,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.blocks import logical_lines  # noqa: E402  (joins '+' continuation lines)
+from meas.netlist import NetlistError, logical_lines  # noqa: E402
 
 DEVICE = re.compile(r"^x\S*\s.*\snpn13g2(\s|$)", re.IGNORECASE)
 SELFT = re.compile(r"\sselft\s*=\s*(\S+)", re.IGNORECASE)
-
-
-class NetlistError(Exception):
-    pass
 
 
 def without_self_heating(text):

@@ -1,7 +1,9 @@
-"""Return ratio of the bias core's positive-feedback loop, broken at the gates of the p-side mirror.
+"""Return ratio of the bias core's positive-feedback loop, broken on X1 between the blocks.
 
-Middlebrook's double injection (a series voltage, then a shunt current at the break) keeps the
-loading of both sides, so T is exact for the copy of tsd_bias whose XMP1 gates are moved to a port.
+X1 carries MPC1's drain current out of tsd_core into MN1's diode and MN2's gate in tsd_bias,
+and the loop through MN2, VPB and MP1 passes it. Middlebrook's double injection (a series voltage, then a
+shunt current at the break) keeps the loading of both sides, so T is exact, and neither cell is
+changed, so the same deck serves the schematic and the extraction.
 """
 import cmath
 import math
@@ -11,14 +13,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from meas.netlist import NetlistError, instance
 from meas.wrdata import WaveError, read
 
-CELL = "tsd_bias"
-OPEN_CELL = "tsd_bias_open"
-REFERENCE_CELL = "tsd_core"
-UNITS = re.compile(r"^xmp1(?:[_\[].*)?$", re.IGNORECASE)
-GATE = "VPB"
-LOOP_NET = "VPB_LOOP"
+BIAS_CELL = "tsd_bias"
+CORE_CELL = "tsd_core"
+# the break: tsd_bias's side of X1 drives the loop, tsd_core's side returns to it
+FORWARD, BACK = "X1", "X1_DRAIN"
 
 NF = 1.018
 DENSITY_RATIO = 32
@@ -32,51 +33,13 @@ class LoopError(Exception):
     pass
 
 
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined onto the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def open_loop(text, cell=CELL):
-    """Subcircuit OPEN_CELL: a copy of cell with the unit gates on LOOP_NET, an extra last port."""
-    lines = logical_lines(text)
-    starts = [index for index, line in enumerate(lines)
-              if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.IGNORECASE)]
-    if len(starts) != 1:
-        raise LoopError(f"{len(starts)} definitions of {cell} in the netlist")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if lines[index].strip().lower().startswith(".ends")]
-    if not ends:
-        raise LoopError(f"{cell} has no .ends")
-    header = lines[start].split()
-    ports = [word for word in header[2:] if "=" not in word]
-    if GATE.upper() not in (port.upper() for port in ports):
-        raise LoopError(f"{GATE} is not a port of {cell}")
-    body = lines[start + 1:ends[0]]
-    if any(LOOP_NET.upper() in (word.upper() for word in line.split()) for line in body):
-        raise LoopError(f"{LOOP_NET} is already a net of {cell}")
-
-    copied = []
-    units = 0
-    for line in body:
-        words = line.split()
-        if words and UNITS.match(words[0]):
-            if len(words) < 5 or words[2].upper() != GATE.upper():
-                raise LoopError(f"{words[0]} does not have its gate on {GATE}")
-            words[2] = LOOP_NET
-            line = " ".join(words)
-            units += 1
-        copied.append(line)
-    if not units:
-        raise LoopError(f"no XMP1 unit in {cell}")
-    new_header = " ".join([".subckt", OPEN_CELL] + ports + [LOOP_NET] + header[2 + len(ports):])
-    return "\n".join([new_header] + copied + [f".ends {OPEN_CELL}"]) + "\n"
+def instances(text):
+    """The two blocks wired as in tsd_top, except for X1, which the break splits."""
+    try:
+        return (instance("xbias", text, BIAS_CELL, {"VSS": "0", "X1": FORWARD}),
+                instance("xcore", text, CORE_CELL, {"VSS": "0", "X1": BACK}))
+    except NetlistError as error:
+        raise LoopError(str(error)) from None
 
 
 def injection_sources(forward, back):
@@ -101,46 +64,25 @@ wrdata loop_current source_re source_im
 """
 
 
-def instance(open_text):
-    """The deck's line for OPEN_CELL, each port on the net of its own name and VSS on ground."""
-    ports = open_text.split("\n", 1)[0].split()[2:]
-    nodes = ["0" if port.upper() == "VSS" else port for port in ports if "=" not in port]
-    return " ".join(["x1"] + nodes + [OPEN_CELL])
-
-
-def reference_instance(text, cell=REFERENCE_CELL):
-    """The deck's line for the core, which holds the reference leg and R1 on VPB, VPC and E2."""
-    headers = [line.split() for line in logical_lines(text)
-               if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.IGNORECASE)]
-    if len(headers) != 1:
-        raise LoopError(f"{len(headers)} definitions of {cell} in the netlist")
-    ports = [port for port in headers[0][2:] if "=" not in port]
-    for needed in ("VPB", "VPC", "E2"):
-        if needed not in (port.upper() for port in ports):
-            raise LoopError(f"{needed} is not a port of {cell}")
-    tied_low = {"VSS", "RSEL"}
-    nodes = ["0" if port.upper() in tied_low else port for port in ports]
-    return " ".join(["x2"] + nodes + [cell])
-
-
-def deck(header, netlist, open_netlist, open_instance, core_instance):
-    return f"""bias core loop broken at the p-side mirror gates
+def deck(header, netlist, bias_instance, core_instance):
+    return f"""bias core loop broken on X1 between the blocks
 .include {header}
 .include {netlist}
-.include {open_netlist}
 vdd VDD 0 {{vdd}}
 ven EN_DRV 0 {{vdd}}
 ren EN_DRV EN 1k
-{open_instance}
+rrsel RSEL 0 1k
+cload TSD_N 0 2p
+{bias_instance}
 {core_instance}
-{injection_sources(LOOP_NET, "VPB")}
+{injection_sources(FORWARD, BACK)}
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let core = v(e2)
 wrdata loop_op core
-{injection_commands(LOOP_NET, "VPB")}.endc
+{injection_commands(FORWARD, BACK)}.endc
 .end
 """
 
@@ -245,11 +187,7 @@ def main():
         print(f"bias_loop: environment not set by signoff: {error}", file=sys.stderr)
         return 1
     try:
-        text = netlist.read_text()
-        open_text = open_loop(text)
-        (folder / "open_loop.spice").write_text(open_text)
-        simulate(folder, "bias_loop.sp",
-                 deck(header, netlist, "open_loop.spice", instance(open_text), reference_instance(text)))
+        simulate(folder, "bias_loop.sp", deck(header, netlist, *instances(netlist.read_text())))
         running(folder, celsius)
         _, ratios = loop_gain(folder)
     except (LoopError, OSError) as error:

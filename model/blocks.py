@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import netlist as reader
+from meas.netlist import NetlistError, device
 from meas.wrdata import WaveError, read
 from model.tsd_model import COLD, HOT, ModelError
 
@@ -25,7 +27,7 @@ RUNNING = (0.95, 1.2)
 
 # blocks copied out of tsd_core: the device types, and the nets a block reaches beyond its own
 STRING = (("rppd",), ("E2", "VB", "T1", "VSS"))
-MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH"))
+MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH", "X1"))
 VA_ARRAY = (("npn13g2",), ("VA", "VSS"))
 # the nets of tsd_core on tsd_comp's ports VDD VSS ENB INP INN VPB VPC OUT, in that order; the
 # extraction flattens the instance XCOMP, whose inner nets become xcomp_*
@@ -38,51 +40,27 @@ option numdgt=8
 option rshunt=1e11"""
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+def body(text, cell):
+    try:
+        return reader.subcircuit(text, cell)
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
 
 
-def subcircuit(text, cell):
-    """Body lines of one .subckt, without its header and .ends."""
-    lines = logical_lines(text)
-    starts = [index for index, line in enumerate(lines)
-              if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.IGNORECASE)]
-    if len(starts) != 1:
-        raise ModelError(f"{len(starts)} definitions of {cell} in the netlist")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.strip().lower().startswith(".ends"):
-            return body
-        body.append(line)
-    raise ModelError(f"{cell} has no .ends")
-
-
-def device(line):
-    """Name, nets and model of a device line (X, M, Q or R), or None for anything else. The
-    extraction's Rfloat lines are signoff's shunts on floating nets, no device of a block."""
-    tokens = line.split()
-    if not tokens or tokens[0][0].lower() not in "xmqr" or tokens[0].lower().startswith("rfloat"):
-        return None
-    if tokens[0][0].lower() == "r":
-        return tokens[0], tokens[1:3], "resistor"
-    named = [index for index, token in enumerate(tokens) if "=" in token]
-    last = (named[0] if named else len(tokens)) - 1
-    return tokens[0], tokens[1:last], tokens[last].lower()
+def instance(name, text, cell, nets):
+    try:
+        return reader.instance(name, text, cell, nets)
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
 
 
 def extract(text, block, new_name, cell="tsd_core"):
     """A subcircuit of the devices of cell of block's types that stay within block's nets: a
     device is dropped while any of its other nets also meets a device outside the block."""
     types, ports = block
-    body = subcircuit(text, cell)
-    params = [line for line in body if line.strip().lower().startswith(".param")]
-    parsed = [(line, device(line)) for line in body]
+    lines = body(text, cell)
+    params = [line for line in lines if line.strip().lower().startswith(".param")]
+    parsed = [(line, device(line)) for line in lines]
     parsed = [(line, found) for line, found in parsed if found]
     outside = {port.lower() for port in ports}
     users = {}
@@ -115,7 +93,7 @@ def comparator_cell(text, cell="tsd_core"):
         return ""
     own = {net.lower() for net in COMPARATOR_NETS}
     devices, touched, inner_seen = [], set(), False
-    for line in subcircuit(text, cell):
+    for line in body(text, cell):
         found = device(line)
         if not found:
             continue
@@ -182,18 +160,19 @@ def check_grid(temperatures, name):
 def bias(folder, header, netlist):
     """The bias core with its reference leg: V(E2), the reference and emitter currents, and the
     bias lines and leg voltages that the other block runs are held at."""
+    text = Path(netlist).read_text()
     deck = f"""model block run, bias core
 .include {header}
 .include {netlist}
 vdd VDD 0 {{vdd}}
 ven ENS 0 {{vdd}}
 ren ENS EN 1k
-xbias VDD 0 EN VPB_BIAS VPC STARTUP E2_BIAS tsd_bias
-xcore VDD 0 EN 0 VPB VPC STARTUP E2 TSD_N tsd_core
+{instance("xbias", text, "tsd_bias", {"VSS": "0", "VPB": "VPB_BIAS", "E2": "E2_BIAS"})}
+{instance("xcore", text, "tsd_core", {"VSS": "0", "RSEL": "0"})}
 vreference VPB VPB_BIAS 0
 vemitter E2_BIAS E2 0
-cload TSD_N 0 100f
-.nodeset v(vpb)={{vdd-0.95}} v(vpc)={{vdd-1.35}} v(xbias.x1)=1.3 v(xbias.vbn)=0.6
+cload TSD_N 0 2p
+.nodeset v(vpb)={{vdd-0.95}} v(vpc)={{vdd-1.35}} v(x1)=1.3 v(xbias.vbn)=0.6
 + v(xbias.vnb)=0.7 v(startup)=0
 .control
 {OPTIONS}
@@ -208,12 +187,13 @@ let vpc = v(vdd) - v(vpc)
 let vb = v(xcore.vb)
 let va = v(xcore.va)
 let t1 = v(xcore.t1)
-wrdata bias.txt v_r1 reference emitter vpb vpc vb va t1
+let drain = v(x1)
+wrdata bias.txt v_r1 reference emitter vpb vpc vb va t1 drain
 .endc
 .end
 """
     simulate(folder, "bias.sp", deck)
-    names = ("temp-sweep", "v_r1", "reference", "emitter", "vpb", "vpc", "vb", "va", "t1")
+    names = ("temp-sweep", "v_r1", "reference", "emitter", "vpb", "vpc", "vb", "va", "t1", "drain")
     data = columns(Path(folder) / "bias.txt", names)
     temperatures = data["temp-sweep"]
     check_grid(temperatures, "bias")
@@ -226,7 +206,7 @@ wrdata bias.txt v_r1 reference emitter vpb vpc vb va t1
     return {"temperature_c": temperatures, "v_r1": data["v_r1"],
             "leakage": data["reference"] / data["emitter"] - 1,
             "reference_a": data["reference"], "vpb_v": data["vpb"], "vpc_v": data["vpc"],
-            "vb_v": data["vb"], "va_v": data["va"], "t1_v": data["t1"]}
+            "vb_v": data["vb"], "va_v": data["va"], "t1_v": data["t1"], "x1_v": data["drain"]}
 
 
 def string(folder, header, text, current):
@@ -262,7 +242,7 @@ def mirror(folder, header, text, vdd, bias_run):
 .include {header}
 {extract(text, MIRROR, "model_mirror")}
 vdd VDD 0 {vdd:.6g}
-x1 VDD VPB VPC VB VA CH model_mirror
+xmirror VDD VPB VPC VB VA CH X1 model_mirror
 breference VPB 0 i = {pwl(temperatures, bias_run["reference_a"])}
 bcascode VPC 0 v = {pwl(temperatures, vdd - bias_run["vpc_v"])}
 vsense VB SENSE_HOLD 0
@@ -271,6 +251,7 @@ vdiode VA DIODE_HOLD 0
 bdiode DIODE_HOLD 0 v = {pwl(temperatures, bias_run["va_v"])}
 vhysteresis CH HYSTERESIS_HOLD 0
 bhysteresis HYSTERESIS_HOLD 0 v = {pwl(temperatures, bias_run["t1_v"])}
+bx1 X1 0 v = {pwl(temperatures, bias_run["x1_v"])}
 .control
 {OPTIONS}
 {sweep_line()}

@@ -5,20 +5,16 @@ import pytest
 
 from meas import bias_loop
 
-BIAS = """* cells
-.subckt tsd_other VDD VSS VPB
-xmp1_0 D1 VPB VDD VDD sg13_hv_pmos w=10u l=10u
-.ends tsd_other
-.subckt tsd_bias VDD VSS EN VPB VPC
+CELLS = """* cells
+.subckt tsd_bias VDD VSS EN VPB VPC STARTUP E2
++ X1
 xmn2 VPB X1 C2 VSS sg13_hv_nmos w=4u l=2u
-xmp2 D2 VPB VDD VDD sg13_hv_pmos w=10u l=10u
-xmpc2 VPB VPC D2 VDD sg13_hv_pmos w=10u l=2u
-xmp1_0 D1 VPB VDD VDD sg13_hv_pmos w=10u l=10u
-XMP1[1] D1 VPB VDD VDD sg13_hv_pmos
-+ w=10u l=10u
-xmpc1_0 X1 VPC D1 VDD sg13_hv_pmos w=10u l=2u
-xcdb VPB VDD cap_cmim l=20u w=20u
+xmn1_0 X1 X1 VBN VSS sg13_hv_nmos w=4u l=2u
 .ends tsd_bias
+.subckt tsd_core VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1 w_hysteresis=2.95u
+xmp1_0 D1 VPB VDD VDD sg13_hv_pmos w=10u l=10u
+xmpc1_0 X1 VPC D1 VDD sg13_hv_pmos w=10u l=2u
+.ends tsd_core
 """
 
 # a transconductor from x into y, loaded on both sides of the break: T = gm (Ro || Ri || 1/sC)
@@ -85,39 +81,33 @@ def test_null_response_fails():
         bias_loop.return_ratio(1, 1, 0)
 
 
-def test_rewrite_moves_only_unit_gates():
-    text = bias_loop.open_loop(BIAS)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt tsd_bias_open VDD VSS EN VPB VPC VPB_LOOP"
-    assert lines[-1] == ".ends tsd_bias_open"
-    moved = [line for line in lines if "VPB_LOOP" in line.split()[1:3]]
-    assert [line.split()[0] for line in moved] == ["xmp1_0", "XMP1[1]"]
-    assert "XMP1[1] D1 VPB_LOOP VDD VDD sg13_hv_pmos w=10u l=10u" in lines
-    original = bias_loop.logical_lines(BIAS)
-    kept = original[original.index(".subckt tsd_bias VDD VSS EN VPB VPC") + 1:-1]
-    for before, after in zip(kept, lines[1:-1]):
-        if before.split()[0].lower().startswith("xmp1"):
-            assert before.replace(" VPB ", " VPB_LOOP ", 1) == after
-        else:
-            assert before == after
-    assert "tsd_other" not in text
+def test_break_splits_only_x1():
+    bias, core = bias_loop.instances(CELLS)
+    assert bias == "xbias VDD 0 EN VPB VPC STARTUP E2 X1 tsd_bias"
+    assert core == "xcore VDD 0 EN RSEL VPB VPC STARTUP E2 TSD_N X1_DRAIN tsd_core"
+    deck = bias_loop.deck("/run/header.spice", "/run/cells.spice", bias, core).splitlines()
+    assert "vbreak X1 X1_DRAIN dc 0 ac 1" in deck
+    assert "ibreak 0 X1_DRAIN dc 0 ac 0" in deck
+    assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
 
 
-def test_rewrite_needs_units():
-    with pytest.raises(bias_loop.LoopError, match="no XMP1 unit"):
-        bias_loop.open_loop(BIAS.replace("xmp1_0", "xmpa_0").replace("XMP1[1]", "XMPA[1]"))
+def test_break_follows_the_port_order():
+    swapped = CELLS.replace("tsd_bias VDD VSS EN VPB VPC STARTUP E2\n+ X1", "tsd_bias X1 VSS VDD EN VPB VPC STARTUP E2")
+    assert bias_loop.instances(swapped)[0] == "xbias X1 0 VDD EN VPB VPC STARTUP E2 tsd_bias"
 
 
-def test_rewrite_needs_gate_on_vpb():
-    with pytest.raises(bias_loop.LoopError, match="gate"):
-        bias_loop.open_loop(BIAS.replace("xmp1_0 D1 VPB", "xmp1_0 D1 VPC"))
+def test_break_needs_x1_on_both_blocks():
+    with pytest.raises(bias_loop.LoopError, match="X1 is not a port of tsd_bias"):
+        bias_loop.instances(CELLS.replace("+ X1\n", ""))
+    with pytest.raises(bias_loop.LoopError, match="X1 is not a port of tsd_core"):
+        bias_loop.instances(CELLS.replace("TSD_N X1 w_hysteresis", "TSD_N w_hysteresis"))
 
 
-def test_rewrite_needs_the_cell():
-    with pytest.raises(bias_loop.LoopError):
-        bias_loop.open_loop(BIAS.replace("tsd_bias", "tsd_bias2"))
-    with pytest.raises(bias_loop.LoopError):
-        bias_loop.open_loop(BIAS + BIAS)
+def test_break_needs_both_cells_once():
+    with pytest.raises(bias_loop.LoopError, match="0 definitions of tsd_core"):
+        bias_loop.instances(CELLS.replace("tsd_core", "tsd_core2"))
+    with pytest.raises(bias_loop.LoopError, match="2 definitions of tsd_bias"):
+        bias_loop.instances(CELLS + CELLS)
 
 
 def write_sweep(path, names, count=181, stop=1e9, value=0.5):
@@ -192,17 +182,13 @@ def test_main_without_signoff(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_main_fails_on_netlist_without_units(tmp_path, monkeypatch, capsys):
+def test_main_fails_on_netlist_without_x1(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(BIAS.replace("xmp1_0", "xmpa_0").replace("XMP1[1]", "XMPA[1]"))
+    netlist.write_text(CELLS.replace("+ X1\n", ""))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert bias_loop.main() == 1
     assert capsys.readouterr().out == ""
-
-
-def test_instance_follows_the_ports():
-    text = bias_loop.open_loop(BIAS.replace("tsd_bias VDD VSS EN VPB VPC\n", "tsd_bias VDD VSS EN VPB VPC STARTUP\n"))
-    assert bias_loop.instance(text) == "x1 VDD 0 EN VPB VPC STARTUP VPB_LOOP tsd_bias_open"
+    assert not (tmp_path / "bias_loop.sp").exists()

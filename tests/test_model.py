@@ -130,7 +130,7 @@ XMOTHER VB VB VSS VSS sg13_hv_nmos w=1u l=1u
 # an extracted core in miniature: numbered devices, a leg whose inner net DS meets only the
 # mirror, a switch whose drain also meets an nmos, the comparator flattened to xcomp_* nets
 EXTRACTED = """* tsd_core, extracted by Magic
-.subckt tsd_core VDD VSS VB VA VPB VPC CH ENB INP HOT
+.subckt tsd_core VDD VSS VB VA VPB VPC CH ENB INP HOT X1
 X0 VDD VPB ds VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=10u l=10u
 X1 ds VPC VB VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=10u l=2u
 X2 VDD ENB sw VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=0.5u
@@ -148,6 +148,8 @@ X13 VSS xcomp_n2 HOT VSS sg13_hv_nmos w=8u l=8u
 X14 VDD VPB HOT VDD sg13_hv_pmos w=10u l=10u
 X15 VSS ENB HOT VSS sg13_hv_nmos w=1u l=0.5u
 X16 VDD HOT TSD_N VDD sg13_hv_pmos w=2u l=0.5u
+X17 VDD VPB d1 VDD sg13_hv_pmos w=10u l=10u
+X18 X1 VPC d1 VDD sg13_hv_pmos w=10u l=2u
 Cw0 VB VSS 1f
 Rfloat0 xcomp_dt 0 1e15
 .ends
@@ -167,15 +169,9 @@ def test_extract_keeps_a_leg_and_drops_devices_that_reach_outside():
     text = blocks.extract(EXTRACTED, blocks.MIRROR, "model_mirror")
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     # the switch X2 meets an nmos on sw; the comparator's tail X11 and X12 meet its input pair;
-    # X16's drain TSD_N is no net of the mirror
-    assert names == ["X0", "X1", "X4", "X5", "X6"]
-
-
-def test_device_reads_nets_and_model():
-    assert blocks.device("X0 VDD VPB ds VDD sg13_hv_pmos ad=1p w=10u") == ("X0", ["VDD", "VPB", "ds", "VDD"], "sg13_hv_pmos")
-    assert blocks.device("XCOMP VDD VSS ENB INP VA VPB VPC HOT tsd_comp")[2] == "tsd_comp"
-    assert blocks.device("R1 a b r=1k") == ("R1", ["a", "b"], "resistor")
-    assert blocks.device("Rfloat0 n 0 1e15") is None and blocks.device("Cw0 a b 1f") is None
+    # X16's drain TSD_N is no net of the mirror; X17 and X18, MP1 and its cascode, drive X1
+    assert names == ["X0", "X1", "X4", "X5", "X6", "X17", "X18"]
+    assert text.splitlines()[0] == ".subckt model_mirror VDD VPB VPC VB VA CH X1"
 
 
 def test_extract_fails_on_a_missing_block_or_port():
@@ -185,6 +181,21 @@ def test_extract_fails_on_a_missing_block_or_port():
         blocks.extract(NETLIST, (("rppd",), ("E2", "VB", "CH")), "model_string")
     with pytest.raises(ModelError, match="definitions"):
         blocks.extract("* nothing\n", blocks.STRING, "model_string")
+
+
+def test_mirror_needs_the_x1_leg():
+    with pytest.raises(ModelError, match="touches X1"):
+        blocks.extract(EXTRACTED.replace("X18 X1 VPC", "X18 dx VPC"), blocks.MIRROR, "model_mirror")
+
+
+def test_block_instances_follow_the_port_names():
+    cells = ".subckt tsd_bias VDD VSS EN VPB VPC STARTUP E2 X1\n.ends\n"
+    assert blocks.instance("xbias", cells, "tsd_bias", {"VSS": "0", "VPB": "VPB_BIAS"}) == \
+        "xbias VDD 0 EN VPB_BIAS VPC STARTUP E2 X1 tsd_bias"
+    with pytest.raises(ModelError, match="RSEL is not a port"):
+        blocks.instance("xbias", cells, "tsd_bias", {"RSEL": "0"})
+    with pytest.raises(ModelError, match="0 definitions of tsd_core"):
+        blocks.instance("xcore", cells, "tsd_core", {})
 
 
 def test_comparator_cell_out_of_the_extraction():
