@@ -8,7 +8,7 @@ ven ENS 0 pwl(0 0 1u 0 2u 0 2.01u {en_level*vdd})
 ren ENS EN 1k
 vrs RSELS 0 pwl(0 0 1u {rsel*vdd})
 rrs RSELS RSEL 1k
-ctsd TSD_N 0 100f
+ctsd TSD_N 0 2p
 
 * running core voltage on R1, nf kT/q ln(32)
 bref REF 0 v=1.018*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(32)

@@ -17,7 +17,7 @@ ven ENS 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd} {t_off} {vdd} {t_off+edge} 0)
 ren ENS EN 1k
 vrs RSELS 0 pwl(0 0 {t_rsel} 0 {t_rsel+edge} {vdd} {t_rsel_off} {vdd} {t_rsel_off+edge} 0)
 rrs RSELS RSEL 1k
-ctsd TSD_N 0 100f
+ctsd TSD_N 0 2p
 
 * die temperature: every corner and temperature of the rows lies outside both bands
 btemp TC 0 v=temper

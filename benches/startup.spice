@@ -9,7 +9,7 @@ ren ENS EN 1k
 * RSEL high, because the 145 C tap leaves the least margin to read low at 165 C
 vrs RSELS 0 pwl(0 0 10u {vdd})
 rrs RSELS RSEL 1k
-ctsd TSD_N 0 100f
+ctsd TSD_N 0 2p
 
 * die temperature for meas.startup
 btemp TC 0 v=temper

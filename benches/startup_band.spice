@@ -9,7 +9,7 @@ ven ENS 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u {dip} {40.1u+width} {dip} {
 ren ENS EN 1k
 vrs RSELS 0 0
 rrs RSELS RSEL 1k
-ctsd TSD_N 0 100f
+ctsd TSD_N 0 2p
 bref REF 0 v=1.018*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(32)
 
 x1 VDD 0 EN RSEL TSD_N tsd_top

@@ -18,7 +18,7 @@ vrsel RSEL_DRV 0 pwl(0 {rsel_high*vdd} {first_edge} {rsel_high*vdd} {first_edge+
 rrsel RSEL_DRV RSEL 1k
 
 x1 VDD 0 EN RSEL TSD_N tsd_top
-cload TSD_N 0 100f
+cload TSD_N 0 2p
 
 .control
 set wr_singlescale

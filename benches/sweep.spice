@@ -6,7 +6,7 @@ ven ENS 0 {vdd}
 ren ENS EN 1k
 vrsel RSELS 0 0
 rrsel RSELS RSEL 1k
-cload TSD_N 0 100f
+cload TSD_N 0 2p
 x1 VDD 0 EN RSEL TSD_N tsd_top
 
 * start every operating point near the running bias; the post script checks that it got there

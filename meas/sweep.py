@@ -61,7 +61,12 @@ def expected_r1(points, celsius):
 
 def sweep(folder, name, points):
     """One sweep's columns, checked point by point."""
-    columns = read(folder / name)
+    return check(read(folder / name), name, points)
+
+
+def check(columns, name, points):
+    """The columns of a sweep, once every point is found on the running bias with the hysteresis
+    leg on exactly while TSD_N is low."""
     for key in (TEMP, OUT, COMPARATOR, R1, VB, SUPPLY):
         if key not in columns:
             raise WaveError(f"{name}: no column {key}")

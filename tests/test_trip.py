@@ -68,3 +68,39 @@ def test_garbled_file_fails(tmp_path):
     make_run(tmp_path)
     (tmp_path / "high_fine_0.txt").write_text("temp-sweep v(tsd_n)\n120 oops\n")
     assert trip.main(["trip", str(tmp_path)]) == 1
+
+
+def write_leak(folder, amperes):
+    (folder / "leak_125.txt").write_text(f"i(vleak) v(x1.xbias.c2)\n{amperes} 0.61\n")
+
+
+def test_added_leakage_is_reported(tmp_path, capsys):
+    make_run(tmp_path)
+    write_leak(tmp_path, 6.4e-9)
+    result = trip.figures(tmp_path, leak_units=64)
+    assert result["leak_added_na"] == pytest.approx(6.4)
+    assert trip.main(["trip", str(tmp_path), "--leak-units", "64"]) == 0
+    assert "leak_added_na = 6.400" in capsys.readouterr().out
+
+
+def test_units_on_a_net_of_their_own_fail(tmp_path):
+    make_run(tmp_path)
+    # a node name that misses q2's collector leaves the units with no current at all
+    write_leak(tmp_path, 3e-15)
+    with pytest.raises(sweep.StateError, match="not on Q2's collector"):
+        trip.figures(tmp_path, leak_units=64)
+    # the floor scales with the units: 100 pA is enough for 64, not for 192
+    write_leak(tmp_path, 1e-10)
+    assert trip.figures(tmp_path, leak_units=64)["leak_added_na"] == pytest.approx(0.1)
+    with pytest.raises(sweep.StateError):
+        trip.figures(tmp_path, leak_units=192)
+
+
+def test_missing_leak_record_fails(tmp_path):
+    make_run(tmp_path)
+    with pytest.raises(WaveError):
+        trip.figures(tmp_path, leak_units=64)
+    (tmp_path / "leak_125.txt").write_text("v(x1.xbias.c2)\n0.61\n")
+    with pytest.raises(WaveError, match="no column"):
+        trip.figures(tmp_path, leak_units=64)
+    assert "leak_added_na" not in trip.figures(tmp_path)

@@ -1,0 +1,122 @@
+bamvane trips and hysteresis with TSD_N unloaded and with 2 pF and 1 uA pulled to either rail
+.include netlist/tsd_top.spice
+
+vdd VDD 0 {vdd}
+ven ENS 0 {vdd}
+ren ENS EN 1k
+vrsel RSELS 0 0
+rrsel RSELS RSEL 1k
+x1 VDD 0 EN RSEL TSD_N tsd_top
+
+* the datasheet's largest load. the fine sweeps step iload through -1, 0 and 1 uA, which pull
+* TSD_N towards VDD, leave it unloaded and pull it towards VSS, and vload reads the pull back
+cload TSD_N 0 2p
+vload TSD_N LOAD 0
+iload LOAD 0 0
+
+.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.x1)=1.3 v(x1.xbias.vbn)=0.6
++ v(x1.xbias.vnb)=0.7 v(x1.startup)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+* 100 Gohm from every node keeps the string's nodes out of singular pivots and lets Newton
+* cross the jumps of the hysteresis, 36 pA at most
+option rshunt=1e11
+
+* running operating points for the point checks, as in bench trip
+dc temp 125 165 40
+wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
+foreach t -40 30 85 125
+  option temp=$t
+  op
+  wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
+end
+let half = v(vdd)/2
+set supply = "$&v(vdd)"
+set half = "$&half"
+
+foreach setting 0 1
+  if $setting = 1
+    alter vrsel dc = $supply
+  end
+
+* unloaded coarse sweeps place the fine ones
+  foreach rising 1 0
+    if $rising = 1
+      set direction = up
+      set start = -40
+      set stop = 165
+      set step = 2.5
+    else
+      set direction = down
+      set start = 165
+      set stop = -40
+      set step = -2.5
+    end
+* a fresh operating point can land off the running bias: retry from the 27 C solution
+    set good = 0
+    foreach attempt 1 2 3 4
+      dc temp $start $stop $step
+      let first = v(x1.e2)[0] / (3.0403e-4 * ($start + 273.15))
+      if first > 0.95 & first < 1.2
+        set good = 1
+        break
+      end
+      option temp=27
+      op
+    end
+    if $good = 0
+      echo "load: no running bias at the start of the coarse $direction sweep"
+      quit 1
+    end
+    wrdata coarse_{$direction}_{$setting}.txt v(tsd_n) v(x1.xcore.hot) v(x1.e2) v(x1.xcore.vb) v(x1.xcore.va) v(vdd)
+
+* the fine sweeps reach 1.5 C beyond each coarse edge, more than the 1.25 C that its step leaves
+    if $rising = 1
+      meas dc trip find v(temp-sweep) when v(tsd_n)=$half fall=1
+      let value = floor(10 * trip) / 10 + 1.6
+      set high = "$&value"
+    else
+      meas dc release find v(temp-sweep) when v(tsd_n)=$half rise=1
+      let value = floor(10 * release) / 10 - 1.5
+      set low = "$&value"
+    end
+  end
+
+* each fine sweep starts outside the hysteresis band, where only one state exists, because a
+* fresh operating point inside the band lands in either state. one nested sweep runs it once for
+* each pull
+  foreach rising 1 0
+    if $rising = 1
+      set direction = up
+      set start = $low
+      set stop = $high
+      set step = 0.1
+    else
+      set direction = down
+      set start = $high
+      set stop = $low
+      set step = -0.1
+    end
+    set good = 0
+    foreach attempt 1 2 3 4
+      dc temp $start $stop $step iload -1u 1u 1u
+      let first = v(x1.e2)[0] / (3.0403e-4 * ($start + 273.15))
+      if first > 0.95 & first < 1.2
+        set good = 1
+        break
+      end
+      option temp=27
+      op
+    end
+    if $good = 0
+      echo "load: no running bias at the start of the fine $direction sweep"
+      quit 1
+    end
+    wrdata fine_{$direction}_{$setting}.txt v(tsd_n) v(x1.xcore.hot) v(x1.e2) v(x1.xcore.vb) v(x1.xcore.va) v(vdd) i(vload)
+  end
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+bamvane rising trip with q2's collector-substrate leakage four times its own
+.include netlist/tsd_top.spice
+.include build/netlist/tsd_bias.spice
+
+.param en_level=1 en_check=0
+vflag ENCHECK 0 {en_check}
+rflag ENCHECK 0 1meg
+vdd VDD 0 {vdd}
+ven ENS 0 {en_level*vdd}
+ren ENS EN 1k
+vrsel RSELS 0 0
+rrsel RSELS RSEL 1k
+cload TSD_N 0 2p
+x1 VDD 0 EN RSEL TSD_N tsd_top
+
+* 192 more collector junctions on q2's collector, three times as many as q2 has, through an
+* ammeter that shows they hang on the real net
+.include benches/leak_units.inc
+vleak x1.xbias.c2 LEAK 0
+xleak1 LEAK 0 leak_units
+xleak2 LEAK 0 leak_units
+xleak3 LEAK 0 leak_units
+
+.nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.x1)=1.3 v(x1.xbias.vbn)=0.6
++ v(x1.xbias.vnb)=0.7 v(x1.startup)=0
+
+.include benches/trip_sweeps.inc
+
+.control
+option temp=125
+op
+wrdata leak_125.txt i(vleak) v(x1.xbias.c2)
+.endc
+.end
