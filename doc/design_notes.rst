@@ -102,9 +102,10 @@ Cause
    operating point, which can stop short of a settled state.
 
 Fix
-   The sweep deck starts every operating point from node sets on the bias lines, adds 1 TOhm
-   from every node to ground (option rshunt, 3 pA at most), and repeats a sweep whose first
-   point is off the running bias after an operating point at 27 C. The post script still checks
+   The sweep deck starts every operating point from node sets on the bias lines, adds 100 GOhm
+   from every node to ground (option rshunt, 36 pA at most), and repeats a sweep whose first
+   point is off the running bias after an operating point at 27 C. The shunt was 1 TOhm until
+   the extracted core came in (entry "DC sweeps stopped at the hysteresis jump" below). The post script still checks
    every point against the running operating points and voids the run when one is off.
 
 npn13G2 self-heating
@@ -197,9 +198,11 @@ Fix
 
    This fix did not hold, and the cause above was wrong. Later full runs still stalled at one
    corner (slow in one run, slow_highv in the next) and in 4 of the 30 mismatch samples, and
-   signoff/tsd.toml went back to the core's schematic. The next entry gives the cause;
-   signoff/tsd.toml no longer sets gmin, pivrel or the transient operating point, while
-   signoff/tsd_core.toml and benches/crossings.toml keep them.
+   signoff/tsd.toml went back to the core's schematic. The next entry gives the cause. No
+   configuration sets gmin, pivrel or the transient operating point now. signoff/tsd_core.toml
+   kept them until it too simulated the extraction with selft=0, on which its bench trip gave
+   the same rising trips at RSEL low with the solver settings of signoff/tsd.toml (125.4,
+   128.1 and 123.6 C at tt, slow and fast).
 
 Self-heating came back with the extraction
 ------------------------------------------
@@ -258,3 +261,48 @@ Fix
    The model takes VA through a cubic spline of the array's run at 5 C steps, like its other
    block curves. The error against the transistors' trip is then 0.07 to 0.13 C at the five
    corners (signoff sim signoff/tsd.toml model, schematic netlists).
+
+Bias-loop bench and block runs after MP1 moved
+----------------------------------------------
+
+Symptom
+   Once MP1 and MPC1 had moved from tsd_bias into the mirror row of tsd_core (R11-1), bench
+   bias_loop found no XMP1 in tsd_bias to break the loop at, and the bias block run of bench
+   model instanced both cells with their old ports and set a node on xbias.x1, which no longer
+   exists.
+
+Cause
+   Both scripts were written against the cells' contents: bias_loop broke the loop at XMP1's
+   gates in an edited copy of tsd_bias, and the block runs listed each cell's ports in order.
+   The mirror run also copied MP1 and MPC1 out of tsd_core with their drain X1 left open.
+
+Fix
+   Bench bias_loop breaks the loop on X1, the wire that carries MPC1's drain current from
+   tsd_core into MN1 and MN2 in tsd_bias, with Middlebrook's double injection, and changes
+   neither cell. The block runs instance both cells by port name and hold X1 in the mirror run
+   where the bias core puts it. At tt, on the extracted core beside the bias core's schematic,
+   the loop's peak is -12.98 dB (-13.0 dB before the move), and bench model gives trips of
+   125.30 C and 146.22 C against the transistors' 125.38 C and 146.12 C, an error of 0.09 C.
+
+State of an operating point inside the hysteresis band
+------------------------------------------------------
+
+Symptom
+   The first version of bench load started its fine sweeps 0.4 C and 1.5 C inside the
+   hysteresis band, with a node set on HOT for the state wanted. At tt every rising sweep began
+   tripped. With gmin stepping switched off, source stepping gave the released state in a short
+   test, but in the bench it failed at 124.75 C, and the transient operating point that
+   followed ran for minutes.
+
+Cause
+   Both states exist inside the band, and the one that a fresh operating point finds follows
+   the solver's path, not the node set: gmin stepping gave the tripped state at every band
+   temperature tried, at both settings. A .dc sweep does not continue from the analysis before
+   it, and a nested sweep that switched RSEL or EN in one step to bring the released state into
+   the band also landed tripped.
+
+Fix
+   Every fine sweep of bench load starts outside the band, where one state exists: the rising
+   ones 1.5 C below the coarse release and the falling ones 1.6 C above the coarse trip. One
+   nested sweep runs the three pulls on TSD_N, so the 0.1 C grid is the same for each. The
+   bench took 4.0 minutes at tt, against 2.0 minutes for bench trip.
