@@ -42,21 +42,20 @@ $(GDS_DIR)/tsd_bias.gds: layout/tsd_bias.tcl layout/draw.tcl
 	$(call magic_draw,tsd_bias)
 	cp $(GDS_DIR)/magic/tsd_bias/tsd_bias.gds $@
 
-# the project's extractions of the drawn blocks, which signoff/tsd.toml simulates: signoff's own
-# (Magic's), with the schematic's selft=0 on each npn13G2 unit
-PEX := build/pex/tsd_core.spice
-PEX_BIAS := build/pex/tsd_bias.spice
-extracted: $(PEX) $(PEX_BIAS)
+# the project's extractions of the drawn blocks, which the configurations simulate: signoff's
+# own (Magic's), with the schematic's selft=0 on each npn13G2 unit. signoff extract copies a
+# configuration's own extracted netlist where it names one, so that entry is emptied here
+PEX := $(DRAWN:%=build/pex/%.spice)
+extracted: $(PEX)
 
-$(PEX): $(GDS_DIR)/tsd_core.gds $(NETLIST_DIR)/tsd_core_lvs.spice layout/selft.py model/blocks.py
-	signoff extract signoff/tsd_core.toml tsd_core
-	python3 layout/selft.py build/extracted/tsd_core.spice $@
+build/pex/%.spice: $(GDS_DIR)/%.gds layout/selft.py meas/netlist.py
+	signoff extract -D extracted= signoff/$*.toml $*
+	python3 layout/selft.py build/extracted/$*.spice $@
 
-$(PEX_BIAS): $(GDS_DIR)/tsd_bias.gds $(NETLIST_DIR)/tsd_bias.spice layout/selft.py model/blocks.py
-	signoff extract -D extracted= signoff/tsd_bias.toml tsd_bias
-	python3 layout/selft.py build/extracted/tsd_bias.spice $@
+build/pex/tsd_core.spice: $(NETLIST_DIR)/tsd_core_lvs.spice
+build/pex/tsd_bias.spice: $(NETLIST_DIR)/tsd_bias.spice
 
-SIMULATED := extracted core beside the bias core's schematic
+SIMULATED := both blocks extracted
 
 typ: netlist extracted
 	$(SIGNOFF_SIM) sweep --corner tt --samples 0
@@ -100,7 +99,7 @@ datasheet: build/signoff/tsd/report.json build/signoff/tsd_core/report.json
 # bench trip at tt on the extracted core beside the bias core's schematic
 pex: netlist extracted
 	$(SIGNOFF_SIM) trip --corner tt --samples 0
-	@echo "figures above: $(SIMULATED), bench trip at corner tt, netlist in $(PEX)"
+	@echo "figures above: $(SIMULATED), bench trip at corner tt, netlists in $(PEX)"
 
 # the project's own measure of two of the kit's layout rules
 rules: layout
