@@ -118,16 +118,22 @@ gummel:
 unit:
 	python3 -m pytest -q tests
 
-# every configuration runs whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
+# every configuration runs whole, all at once so that the small ones fill the cores the main
+# one leaves idle; signoff exits non-zero on SIGNOFF FAIL or ERROR
 test: netlist layout extracted unit rules
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
-	  status=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last" >&2; exit 1;; esac; \
-	  test $$status -eq 0 || exit $$status; \
-	done
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.status; } & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  last=$$(tail -n 1 $$log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last" >&2; failed=1;; esac; \
+	  test "$$(cat $$log.status)" = 0 || failed=1; \
+	done; \
+	test $$failed = 0
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

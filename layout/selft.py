@@ -1,10 +1,13 @@
-"""The project's extraction of the drawn core: Magic's netlist as `signoff extract` writes it,
-with the schematic's selft=0 on every npn13G2.
+"""The project's extraction of a drawn block: Magic's netlist as `signoff extract` writes it,
+with the schematic's selft=0 on every npn13G2 and without the dummy units.
 
 The schematic gives each npn13G2 unit selft=0: at a few microwatts a unit heats by millikelvins,
 and the card's self-heating node stalled the solver near zero current. Magic's extraction has no
 such parameter, so every unit got its thermal node back, and the .dc temperature sweeps stalled at
-the hysteresis jump on the extracted core (doc/design_notes.rst). Nothing else is changed.
+the hysteresis jump on the extracted core (doc/design_notes.rst). The dummy units round the bias
+core's array have all four terminals on VSS, so they carry nothing, and LVS drops them as shorted
+dummies; left in, their inner nodes cost about a quarter of every sweep's time. Nothing else is
+changed.
 
 usage: python3 layout/selft.py EXTRACTED.spice OUT.spice
 """
@@ -41,19 +44,35 @@ def without_self_heating(text):
     return "\n".join(out) + "\n", count
 
 
+def without_shorted_units(text):
+    """The netlist without the npn13G2 units whose collector, base, emitter and substrate are one
+    net, and the number left out."""
+    out, dropped = [], 0
+    for line in logical_lines(text):
+        if DEVICE.match(line):
+            nets = {net.lower() for net in line.split()[1:5]}
+            if len(nets) == 1:
+                dropped += 1
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n", dropped
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: selft.py EXTRACTED.spice OUT.spice", file=sys.stderr)
         return 2
     source, target = Path(argv[1]), Path(argv[2])
     try:
-        text, count = without_self_heating(source.read_text())
+        text, dropped = without_shorted_units(source.read_text())
+        text, count = without_self_heating(text)
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"selft.py: {source}: {error}", file=sys.stderr)
         return 1
+    summary = f"selft=0 on {count} npn13G2 units, {dropped} shorted dummy units left out"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* written by layout/selft.py from {source}: selft=0 on {count} npn13G2 units\n" + text)
-    print(f"selft.py: selft=0 on {count} npn13G2 units, written to {target}")
+    target.write_text(f"* written by layout/selft.py from {source}: {summary}\n" + text)
+    print(f"selft.py: {summary}, written to {target}")
     return 0
 
 

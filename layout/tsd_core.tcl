@@ -46,6 +46,8 @@ namespace eval core {
         w_hold_n     2
         w_hot_cap    2
         l_hot_cap    2
+        w_store      4
+        l_store      4
     }
 
     # rppd generator: unit spacing, contact pad offset and size, pSD beyond the poly body
@@ -161,6 +163,18 @@ proc core::logic_rows {} {
     return [list $p $n]
 }
 
+# the dip inverter's n-well sits on STORED, so it gets a block of its own
+proc core::dip_rows {} {
+    variable size
+    set p [list [list MDIPP p $size(w_switch) $size(l_switch) DIP VDD STORED STORED]]
+    set n [list \
+        [list MSTD n $size(w_switch) $size(l_switch) VDD VDD STORED VSS] \
+        [list MCST n $size(w_store) $size(l_store) VSS STORED VSS VSS] \
+        [list MDIPN n $size(w_switch) $size(l_switch) DIP VDD VSS VSS] \
+        [list MRDD n $size(w_switch) $size(l_switch) RDY DIP VSS VSS]]
+    return [list $p $n]
+}
+
 # mos part: mirror, comparator and logic blocks with a bus and pins on the left edge
 
 proc core::draw_mos {} {
@@ -190,6 +204,15 @@ proc core::draw_mos {} {
         [list row p $p] \
         [list channel p_side {CH T1 TSD_N HOTB HOT VB INP RSEL RSELX RSELI RSELB EN ENX ENI ENB RDY HOLD}] \
         [list channel n_side {TSD_N HOTB HOT HOLD VB T1 INP RSEL RSELX RSELN RSELI RSELB EN ENX ENI ENB RDY STARTUP}] \
+        [list row n $n] \
+        [list channel bottom {VSS}]]]]
+
+    lassign [dip_rows] p n
+    lappend blocks [list tsd_core_dip [block tsd_core_dip [list \
+        [list channel top {VDD}] \
+        [list row p $p] \
+        [list channel p_side {DIP STORED}] \
+        [list channel n_side {DIP STORED VDD RDY}] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
 

@@ -52,12 +52,25 @@ def test_no_unit_or_a_broken_netlist_fails():
         selft.without_self_heating(EXTRACTED.replace(".ends\n", ""))
 
 
+def test_shorted_dummies_and_nothing_else_left_out():
+    text, dropped = selft.without_shorted_units(EXTRACTED.replace(
+        "X3 a b", "X4 VSS VSS vss\n+ VSS npn13g2 nx=1\nX5 VSS VSS VSS va npn13g2 nx=1\nX3 a b"))
+    lines = text.splitlines()
+    assert dropped == 1
+    assert not any(line.startswith("X4") for line in lines)
+    # three terminals on one net and the fourth elsewhere is a working unit
+    assert "X5 VSS VSS VSS va npn13g2 nx=1" in lines
+    assert [line for line in lines if not line.startswith("X5")] == selft.logical_lines(EXTRACTED)
+    assert selft.without_shorted_units(EXTRACTED)[1] == 0
+
+
 def test_command_writes_and_fails(tmp_path):
     source, target = tmp_path / "in.spice", tmp_path / "out" / "tsd_core.spice"
-    source.write_text(EXTRACTED)
+    source.write_text(EXTRACTED.replace("X3 a b", "X4 VSS VSS VSS VSS npn13g2 nx=1\nX3 a b"))
     done = subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert target.read_text().count("selft=0") == 3  # two units and the header line
+    assert "X4" not in target.read_text() and "1 shorted dummy" in done.stdout
     missing = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(target)],
                              capture_output=True, text=True)
     assert missing.returncode == 1

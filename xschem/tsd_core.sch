@@ -475,3 +475,53 @@ C {lab_pin.sym} 1180 870 0 1 {name=l190 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 820 0 1 {name=l191 sig_type=std_logic lab=VSS}
 T {mphs is driven from hot inside the core, so
 nothing hung on tsd_n enters the hysteresis loop} 1280 700 0 0 0.25 0.25 {}
+T {supply dip} 1700 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 680 0 0 {name=MSTD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1800 630 1800 650 {lab=VDD}
+N 1740 680 1760 680 {lab=VDD}
+N 1800 710 1800 730 {lab=STORED}
+N 1800 680 1860 680 {lab=VSS}
+C {lab_pin.sym} 1800 630 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1740 680 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 730 0 1 {name=l194 sig_type=std_logic lab=STORED}
+C {lab_pin.sym} 1860 680 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 820 0 0 {name=MCST l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1800 770 1800 790 {lab=VSS}
+N 1740 820 1760 820 {lab=STORED}
+N 1800 850 1800 870 {lab=VSS}
+N 1800 820 1860 820 {lab=VSS}
+C {lab_pin.sym} 1800 770 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 820 0 0 {name=l197 sig_type=std_logic lab=STORED}
+C {lab_pin.sym} 1800 870 0 1 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 820 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 680 0 0 {name=MDIPP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2080 630 2080 650 {lab=STORED}
+N 2020 680 2040 680 {lab=VDD}
+N 2080 710 2080 730 {lab=DIP}
+N 2080 680 2140 680 {lab=STORED}
+C {lab_pin.sym} 2080 630 0 1 {name=l200 sig_type=std_logic lab=STORED}
+C {lab_pin.sym} 2020 680 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 730 0 1 {name=l202 sig_type=std_logic lab=DIP}
+C {lab_pin.sym} 2140 680 0 1 {name=l203 sig_type=std_logic lab=STORED}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 780 0 0 {name=MDIPN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2080 730 2080 750 {lab=DIP}
+N 2020 780 2040 780 {lab=VDD}
+N 2080 810 2080 830 {lab=VSS}
+N 2080 780 2140 780 {lab=VSS}
+C {lab_pin.sym} 2020 780 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 830 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 780 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 920 0 0 {name=MRDD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2080 870 2080 890 {lab=RDY}
+N 2020 920 2040 920 {lab=DIP}
+N 2080 950 2080 970 {lab=VSS}
+N 2080 920 2140 920 {lab=VSS}
+C {lab_pin.sym} 2080 870 0 1 {name=l207 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 2020 920 0 0 {name=l208 sig_type=std_logic lab=DIP}
+C {lab_pin.sym} 2080 970 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 920 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {stored sits a threshold below vdd and holds when vdd
+falls. below about 1.3 v dip rises and mrdd empties
+rdy, so any dip that can starve the bias lines restarts
+the power-up hold, whether or not the core current stops.
+a 300 mv step within the supply range cannot reach it} 2200 620 0 0 0.25 0.25 {}
