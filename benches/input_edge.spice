@@ -26,7 +26,9 @@ x1 VDD 0 EN RSEL TSD_N tsd_top
 
 .control
 save i(vdd) v(vdd) v(en) v(rsel) v(tsd_n) v(tc) v(x1.e2)
-tran 20n $&stop_s
+* steps of at most 200 ns against the 20 ns default: the peak supply current at slow_highv moved
+* by 0.1 %, and the run takes a tenth of the time
+tran 20n $&stop_s 0 200n
 set wr_singlescale
 set wr_vecnames
 
