@@ -279,22 +279,23 @@ Fix
    Each contact gets a 0.26 by 0.9 um pad that grows away from the gate, keeping 0.19 um from
    the gate bars and the guard ring (layout/tsd_bias.tcl). DRC is then clean.
 
-Extraction of the bias core read its own output
+Extraction of a drawn block read its own output
 -----------------------------------------------
 
 Symptom
    make extracted stopped at `signoff extract signoff/tsd_bias.toml tsd_bias` with "there is
-   no file build/pex/tsd_bias.spice".
+   no file build/pex/tsd_bias.spice". The core's extraction did the same on a fresh clone once
+   signoff/tsd_core.toml named its selft=0 extraction.
 
 Cause
    Where a configuration names its own extracted netlist, `signoff extract` checks and copies
-   that netlist in place of Magic's extraction. signoff/tsd_bias.toml names
-   build/pex/tsd_bias.spice, which is what layout/selft.py writes from Magic's extraction.
+   that netlist in place of Magic's extraction. The drawn blocks' configurations name
+   build/pex/CELL.spice, which is what layout/selft.py writes from Magic's extraction.
 
 Fix
-   The configuration takes the path from its [vars] entry extracted, and make extracted runs
-   the extraction with that entry emptied (-D extracted=), so Magic's netlist is written to
-   build/extracted/tsd_bias.spice and layout/selft.py adds selft=0 to it.
+   Each drawn block's configuration takes the path from its [vars] entry extracted, and make
+   extracted runs the extraction with that entry emptied (-D extracted=), so Magic's netlist is
+   written to build/extracted/CELL.spice and layout/selft.py adds selft=0 to it.
 
 Bias-loop bench and block runs after MP1 moved
 ----------------------------------------------
@@ -340,3 +341,61 @@ Fix
    ones 1.5 C below the coarse release and the falling ones 1.6 C above the coarse trip. One
    nested sweep runs the three pulls on TSD_N, so the 0.1 C grid is the same for each. The
    bench took 4.0 minutes at tt, against 2.0 minutes for bench trip.
+
+False pulse after a shallow dip with the bias core drawn
+--------------------------------------------------------
+
+Symptom
+   Once every row simulated both extractions, row brownout_shallow failed at slow (0.023 of
+   VDD) and fast_lowv (0.047 of VDD), both at 2.7 V: after the 0.5 us dip to 0.25 V at the
+   trip - 3 C, HOT rose to 1.6 V about 1.3 us after the supply returned and TSD_N fell for
+   about 1 us. The same deck with the bias core's schematic read 1.0 of VDD (make test, then
+   bench startup_band at slow on copies of the run).
+
+Cause
+   X1 and VNB couple to VPB and VPC over 24 fF and 12 fF of drawn wiring, and both lines jump
+   with VDD through their decoupling to VDD. On the supply's return X1 was kicked from 0.28 to
+   1.0 V and VNB from 0.28 to 0.54 V, so the bias core kept part of its current, MSN held
+   STARTUP below 0.6 V and the hold did not restart. Meanwhile VPC sat 0.57 V below VDD, which
+   starved the comparator's tail cascode while M6, with no cascode, charged HOT. A larger MCH
+   (4/4 um) or a cascode on M6 only delayed the pulse (0.42 and 0.08 of VDD).
+
+Fix
+   A supply-dip detector in tsd_core restarts the hold from the supply itself. MSTD charges
+   STORED to a threshold below VDD and MCST holds it. When VDD falls more than a PMOS
+   threshold below STORED (about 1.3 V at 125 C), the inverter MDIPP and MDIPN, supplied from
+   STORED, raises DIP and MRDD empties RDY. The dip rows then read 0.99 of VDD or more at
+   slow, fast_lowv and fast, and the supply steps still gave no glitch (bench startup_band and
+   step at those corners, both blocks extracted). MDIPP's n-well sits on STORED, so it is drawn
+   in a block of its own.
+
+Dummy units slowed every sweep
+------------------------------
+
+Symptom
+   With both blocks extracted, bench sweep took 120 s at tt against 89 s for the same deck
+   without the bias core's 40 dummy npn13G2 units, and make test ran for 29 minutes.
+
+Cause
+   Each npn13G2 unit brings a VBIC model with its internal nodes and a substrate network into
+   the matrix. The dummy ring's units have collector, base, emitter and substrate on VSS and
+   carry nothing, but every Newton step still solved them.
+
+Fix
+   layout/selft.py leaves out every npn13G2 unit whose four terminals share one net, as LVS
+   drops them. No other device is touched.
+
+Input-edge bench ran eight minutes a corner
+-------------------------------------------
+
+Symptom
+   Bench input_edge took 8.1 to 8.3 minutes at each corner and ended last in make test.
+
+Cause
+   ngspice caps the transient step at the print step when no maximum is given, so the 4 ms
+   run with 1 ms edges took at least 200,000 steps of 20 ns.
+
+Fix
+   The transient steps at most 200 ns. The peak supply current moved by 0.1 % at
+   slow_highv (618.8 to 618.1 uA), every corner still read its state, and the bench took
+   under a minute a corner.

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from meas.netlist import simulated
+
 FIGURES = ("trip0_c", "trip1_c")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 Z_975 = 1.959964
@@ -100,7 +102,7 @@ def main(argv):
         return 1
     if len(argv) == 6:
         cells = Path(argv[1]) / f"{argv[2]}_sample_1" / "cells.spice"
-        netlists = "extracted core" if cells.is_file() and "extracted by" in cells.read_text() else "schematic"
+        netlists = simulated(cells.read_text()) if cells.is_file() else "schematic"
         Path(argv[5]).parent.mkdir(parents=True, exist_ok=True)
         Path(argv[5]).write_text(record(found, argv[1], argv[2], netlists))
     print("| figure | samples | mean (C) | sigma (C) | sigma, 95 % interval (C) | lowest (C, sample) | highest (C, sample) |")

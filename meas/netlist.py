@@ -65,3 +65,10 @@ def instance(name, text, cell, nets=None):
     if missing:
         raise NetlistError(f"{', '.join(sorted(missing))} is not a port of {cell}")
     return " ".join([name] + [renamed.get(port.upper(), port) for port in found] + [cell])
+
+
+def simulated(text):
+    """How a run's cells.spice holds its blocks, from signoff's '* CELL, extracted by' lines:
+    "tsd_bias and tsd_core extracted", or "schematic" where none is extracted."""
+    names = sorted(set(re.findall(r"^\*\s*(\S+), extracted by", text, re.MULTILINE)))
+    return f"{' and '.join(names)} extracted" if names else "schematic"

@@ -57,3 +57,12 @@ def test_device_reads_nets_and_model():
     assert netlist.device("R1 a b r=1k") == ("R1", ["a", "b"], "resistor")
     assert netlist.device("Rfloat0 n 0 1e15") is None and netlist.device("Cw0 a b 1f") is None
     assert netlist.device("") is None and netlist.device(".param w=1u") is None
+
+
+def test_simulated_names_the_extracted_blocks():
+    both = "* The cells of bench trip\n* tsd_bias, extracted by the project\n.subckt tsd_bias A\n.ends\n" \
+           "* tsd_core, extracted by the project\n.subckt tsd_core A\n.ends\n"
+    assert netlist.simulated(both) == "tsd_bias and tsd_core extracted"
+    one = both.replace("* tsd_bias, extracted by the project", "* tsd_bias")
+    assert netlist.simulated(one) == "tsd_core extracted"
+    assert netlist.simulated(".subckt tsd_core A\n.ends\n") == "schematic"
