@@ -108,9 +108,13 @@ rules: layout
 	  python3 layout/check_wide_metal.py $(GDS_DIR)/$$cell.gds $$cell || exit 1; \
 	done
 
-# once outside CI: the shortest benches where the ranges pull against each other
+# once outside CI: the shortest benches where the ranges pull against each other, J= limiting
+# the cores. doc/crossings.csv is written whatever the verdict, and names it, and the target
+# still fails where signoff does
 crossings: netlist layout extracted
-	signoff run benches/crossings.toml
+	signoff run benches/crossings.toml $(if $(J),-j $(J)); status=$$?; \
+	python3 -m meas.crossings build/signoff/crossings benches/crossings.toml --record doc/crossings.csv \
+	  && exit $$status
 
 gummel:
 	$(SIGNOFF_SIM) gummel --corner tt

@@ -1,25 +1,29 @@
 Corners, crossings and mismatch
 ===============================
 
-The five corners of the specification are run by ``signoff run signoff/tsd.toml`` with the
-extracted core beside the bias core's schematic, and the rising trip at RSEL low on the extracted
-core by ``signoff run signoff/tsd_core.toml`` at tt, slow and fast. Two further sets of runs close the corners and the
+The five corners of the specification are run by ``signoff run signoff/tsd.toml`` with both
+blocks, tsd_bias and tsd_core, extracted. Each drawn block's own configuration runs one rising
+trip at tt, slow and fast: ``signoff run signoff/tsd_core.toml`` at RSEL low on the extracted
+core, whose bench includes the bias core's schematic, and ``signoff run signoff/tsd_bias.toml``
+at RSEL high with both blocks extracted. Two further sets of runs close the corners and the
 mismatch: the crossings of the ranges, run once outside CI, and 200 fixed mismatch seeds of the
 rising trip.
 
 Crossings
 ---------
 
-Each block's shortest benches ran where process, supply and temperature pull against the
-passives and the HBT: the bias core with benches bias_loop and startup, and the core with its
-comparator with benches trip and step. ``make crossings`` runs ``signoff run
-benches/crossings.toml`` (a configuration outside signoff/, so CI does not run it), with the
-extracted core beside the bias core's schematic, the extraction that signoff/tsd.toml simulates
-(selft=0 on each npn13G2 unit). The table gives its last run, on the design as committed, which
-ended SIGNOFF PASS. An earlier run, on signoff's extraction with the units' self-heating still on,
-gave no figure for bench step at ff, 2.7 V, 165 C with wcs passives and HBT, whose .dc temp sweep
-stalled at the hysteresis jump (doc/design_notes.rst, "Self-heating came back with the
-extraction").
+Each block's shortest benches ran at five corners where process, supply and temperature pull
+against the passives and the HBT: the bias core with benches bias_loop and startup, and the core
+with its comparator with benches trip and step. Bench trip ran at six more, where rppd and the MIM
+take one extreme and npn13G2 the other (res and cap wcs with hbt bcs, and the reverse), each at
+the MOS corner, supply and temperature of tt, slow and fast. The PDK varies rppd and npn13G2
+independently, so such a pair is a legal corner. ``make crossings J=2`` ran ``signoff run
+benches/crossings.toml`` (a configuration outside signoff/, so CI does not run it) on both blocks
+extracted, as signoff/tsd.toml simulates them (selft=0 on each npn13G2 unit, the shorted dummy
+units left out), and wrote every corner's figures to ``doc/crossings.csv``. That run, on the
+design as committed, ended SIGNOFF PASS, and every figure in the table comes from it (run folder
+build/signoff/crossings, tsd_bias and tsd_core extracted). The trip sweeps step 0.25 C, and the
+record keeps the figures as printed.
 
 .. list-table::
    :header-rows: 1
@@ -30,48 +34,100 @@ extraction").
      - bias start-up
      - TSD_N valid after ramp / EN
      - supply-step glitches
-     - highest npn13G2 VCE
+     - highest npn13G2 VCE, start-up / steps
    * - tt, 3.3 V, 27 C
      - 125.4 C / 146.1 C
      - -13.0 dB
-     - 2.6 us
+     - 2.9 us
      - 0 / 0 us
      - 0
-     - 0.67 V
+     - 0.67 / 0.54 V
    * - ss, 2.7 V, -40 C, passives and HBT bcs
      - 123.6 C / 144.9 C
      - -13.0 dB
      - 7.0 us
      - 0 / 0 us
      - 0
-     - 0.74 V
+     - 0.74 / 0.54 V
    * - ff, 2.7 V, 165 C, passives and HBT wcs
      - 128.1 C / 148.4 C
      - -14.0 dB
-     - 2.7 us
-     - 6.2 / 9.5 us
+     - 3.1 us
+     - 6.5 / 9.9 us
      - 0
-     - 0.54 V
+     - 0.46 / 0.54 V
    * - tt, 3.3 V, 27 C, passives and HBT bcs
      - 123.6 C / 144.9 C
      - -13.0 dB
-     - 2.4 us
+     - 2.7 us
      - 0 / 0 us
      - 0
-     - 0.67 V
+     - 0.66 / 0.54 V
    * - tt, 3.3 V, 27 C, passives and HBT wcs
      - 127.9 C / 148.4 C
      - -13.0 dB
-     - 2.8 us
+     - 3.1 us
      - 0 / 0 us
      - 0
-     - 0.68 V
+     - 0.68 / 0.55 V
+   * - tt, 3.3 V, 27 C, passives wcs, HBT bcs
+     - 121.1 C / 142.4 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - tt, 3.3 V, 27 C, passives bcs, HBT wcs
+     - 130.4 C / 150.9 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss, 2.7 V, -40 C, passives wcs, HBT bcs
+     - 121.1 C / 142.4 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss, 2.7 V, -40 C, passives bcs, HBT wcs
+     - 130.6 C / 150.9 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff, 3.6 V, 150 C, passives wcs, HBT bcs
+     - 121.1 C / 142.4 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff, 3.6 V, 150 C, passives bcs, HBT wcs
+     - 130.4 C / 150.9 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
 The limits are those of the specification: trips 117 to 133 C and 137 to 153 C, a loop peak
 of -3 dB at most, 20 us for the start-up figures, no glitch, and 1.5 V of collector-emitter
-voltage. TSD_N read high after the ramp at every crossing below the trip and low at 165 C. The
-trip follows the HBT and passive corner and hardly the MOS corner, as expected of a comparison
-of VBE with a resistor ratio times dVBE. No block stopped working or missed a row.
+voltage. TSD_N read high after the ramp at every crossing below the trip and low at 165 C. No
+block stopped working or missed a row.
+
+At the five older crossings the trip follows the passive and HBT corner and hardly the MOS corner,
+as expected of a comparison of VBE with a resistor ratio times dVBE. At tt, npn13G2 wcs against
+bcs raised the trip by 6.75 C at RSEL low and 6.0 C at RSEL high, and rppd with the MIM wcs
+against bcs lowered it by 2.5 C at both. The locked corners move the two together, so the effects
+partly cancel there, and the crossed pairs add them. With rppd and the MIM wcs and npn13G2 bcs the
+trips were 121.1 C and 142.4 C at all three MOS corners, 4.3 C and 3.8 C below tt, and with the
+reverse 130.4 to 130.6 C and 150.9 C, up to 5.3 C and 4.8 C above. Over the eleven corners the
+trips span 121.1 to 130.6 C and 142.4 to 150.9 C, inside the specification's limits. The highest
+lie 0.6 C and 0.9 C above the 130 C and 150 C of the stretch rows, which are judged at the five
+corners of the specification only.
 
 Mismatch
 --------
