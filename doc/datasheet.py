@@ -1,9 +1,11 @@
-"""Datasheet of the Bamvane macro from the last sign-off runs, the model and the mismatch record."""
+"""Datasheet of the Bamvane macro from the last sign-off runs, the model, the crossings record and
+the mismatch record."""
 import argparse
 import csv
 import json
 import math
 import os
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -22,12 +24,11 @@ sys.path.insert(0, str(PROJECT))
 from meas.mc import statistics  # noqa: E402
 
 MAIN_CONFIG = "signoff/tsd.toml"
-CORE_CONFIG = "signoff/tsd_core.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
-SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
 SETTINGS = ("0", "1")
+SETTING_NAMES = {"0": "low", "1": "high"}
 MC_SAMPLES = 200
 MC_HEADER = ["sample", "trip0_c", "trip1_c"]
 SHARES_HEADER = ["block", "share0_c", "share1_c"]
@@ -37,7 +38,7 @@ MAIN_ROWS = ["trip_125", "trip_145", "hyst_125", "hyst_145", "sigma_125", "sigma
              "supply_current", "shutdown_current", "startup_ramp", "startup_en", "bias_startup"]
 TRIP_ROWS = {"0": "trip_125", "1": "trip_145"}
 HYST_ROWS = {"0": "hyst_125", "1": "hyst_145"}
-CORE_ROW = "trip_125_core"
+LOAD_ROW = "load_shift"
 FIGURE_HEADER = ["figure", "limit", "worst", "all runs", "source", "run of the worst", "sign-off status"]
 
 BLOCKS = {
@@ -56,13 +57,37 @@ PLOT_DPI = 100
 VB_PLOT = "datasheet_vb_va.png"
 CORNER_PLOT = "datasheet_corners.png"
 MC_PLOT = "datasheet_mc.png"
-LAYOUT_PICTURE = "doc/tsd_core_layout.png"
+
+# each drawn block's configuration, its one row with the RSEL setting of that row, and its picture
+DRAWN_BLOCKS = {
+    "tsd_core": ("signoff/tsd_core.toml", "trip_125_core", "0", "doc/tsd_core_layout.png"),
+    "tsd_bias": ("signoff/tsd_bias.toml", "trip_145_bias", "1", "doc/tsd_bias_layout.png"),
+}
+BLOCK_TEXT = {
+    "tsd_core": "holds the comparator, the PMOS mirror row (MP1, MPC1 and MP2), the rppd string with R1, "
+                "the VA array of 16 npn13G2 units, the hysteresis leg with its switch MPHS and the inverter "
+                "of HOT that drives it, the power-up hold and the supply-dip detector.",
+    "tsd_bias": "holds the dVBE core, with Q1 and Q2 (16 and 64 npn13G2 units) placed common-centroid in "
+                "one 10 by 8 array inside a ring of 40 dummy units, the interdigitated MN1 and MN2, the "
+                "cascode bias, the start-up circuit and the MIM decoupling of VPB and VPC.",
+}
+
+# bench trip, which the leakage benches copy, runs in the drawn blocks' own configurations
+LEAKAGE_ROWS = {"0": ("trip_125_leakage", "trip_125_leakage4"), "1": ("trip_145_leakage", "trip_145_leakage4")}
+LEAKAGE_CORNERS = ("tt", "fast")
+LEAKAGE_STEPS = ("own", "twice", "four times")
+
+CROSSINGS_RECORD = "doc/crossings.csv"
+CROSSINGS_COLUMNS = ["corner", "process", "vdd", "temp", "res", "cap", "hbt"]
+CROSSINGS_RUN = re.compile(r"from signoff run (\S+), which ended SIGNOFF (\w+), (.+?) netlists, run in (\S+)$")
+CROSSINGS_FIGURE = re.compile(r"^(\w+) is (\w+)\.(\w+) in (.+)$")
+NOT_MEASURED = "not measured"
 
 PORTS = [
     ("VDD, VSS", "supply", "2.7 to 3.6 V"),
     ("EN", "input", "high runs the macro, low stops every current and holds TSD_N high"),
     ("RSEL", "input", "low selects the 125 C trip, high the 145 C trip"),
-    ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail"),
+    ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail"),
 ]
 
 
@@ -78,6 +103,9 @@ class Config:
     # cells simulated from their drawn layout, and those from their schematic alone
     drawn: tuple = ()
     undrawn: tuple = ()
+    benches: dict = None
+    # netlist files of the [[cell]] entries, each to its cell and "extracted" or "schematic"
+    netlists: dict = None
 
 
 @dataclass
@@ -167,14 +195,59 @@ def read_config(root, relative):
                 raise InputError(f"{path}: corner {corner['name']} has no {key}")
     library = data.get("library", {})
     cells = {cell.get("name"): cell for cell in data.get("cell", [])}
-    drawn, undrawn = [], []
+    drawn, undrawn, netlists = [], [], {}
     for name in library.get("cells", []):
-        layout = cells.get(name, {}).get("layout", library.get("layout", ""))
+        entry = cells.get(name, {})
+        layout = entry.get("layout", library.get("layout", ""))
         (drawn if layout else undrawn).append(name)
-    return Config(relative, corners, specs, tuple(drawn), tuple(undrawn))
+        schematic = entry.get("schematic", library.get("schematic", ""))
+        for kind, pattern in (("extracted", entry.get("extracted", "")), ("schematic", schematic)):
+            if pattern:
+                netlists[pattern.replace("{cell}", name)] = (name, kind)
+    benches = {bench.get("name"): bench for bench in data.get("bench", [])}
+    return Config(relative, corners, specs, tuple(drawn), tuple(undrawn), benches, netlists)
 
 
-def read_values(path, config):
+def blocks_text(extracted, schematic):
+    """How a run holds the blocks, as "tsd_bias and tsd_core extracted" or
+    "tsd_core extracted, tsd_bias schematic"."""
+    parts = [f"{' and '.join(sorted(names))} {kind}"
+             for names, kind in ((extracted, "extracted"), (schematic, "schematic")) if names]
+    return ", ".join(parts)
+
+
+def main_sources(config):
+    # signoff writes "configured" for a run on the netlists that the [[cell]] entries name
+    return {"schematic": "schematic", "configured": blocks_text(config.drawn, config.undrawn)}
+
+
+def block_sources(root, config, row, main):
+    """Sources of a drawn block's own row: its extraction, and the other blocks as its bench deck
+    includes them, matched against the netlists that the main configuration names."""
+    bench = config.benches.get(config.specs[row].get("figure", "").split(".")[0]) or {}
+    if "deck" not in bench:
+        raise InputError(f"{root / config.path}: row {row} has no bench with a deck")
+    deck = root / bench["deck"]
+    found = {}
+    for line in read_text(deck).splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            cell = main.netlists.get(words[1].strip("'\""))
+            if cell:
+                found[cell[0]] = cell[1]
+    own = [name for name in main.drawn + main.undrawn if name in config.drawn]
+    others = [name for name in main.drawn + main.undrawn if name not in own]
+    if not own:
+        raise InputError(f"{root / config.path}: draws no block of {main.path}")
+    missing = [name for name in others if name not in found]
+    if missing:
+        raise InputError(f"{deck}: includes no netlist of {', '.join(missing)}")
+    extracted = own + [name for name in others if found[name] == "extracted"]
+    schematic = [name for name in others if found[name] == "schematic"]
+    return {"schematic": "schematic", "layout": blocks_text(extracted, schematic)}
+
+
+def read_values(path, config, sources):
     rows = list(csv.reader(read_text(path).splitlines()))
     if rows[0] != VALUES_HEADER:
         raise InputError(f"{path}: header is {rows[0]}, expected {VALUES_HEADER}")
@@ -201,16 +274,11 @@ def read_values(path, config):
         seen.add((row, where))
         if unit != config.specs[row].get("unit", ""):
             raise InputError(f"{what}: unit {unit!r} of {row}, expected {config.specs[row].get('unit', '')!r}")
-        if netlist not in SOURCES:
-            raise InputError(f"{what}: netlist {netlist!r} is neither schematic nor extracted")
+        if netlist not in sources:
+            raise InputError(f"{what}: netlist {netlist!r}, expected one of {', '.join(sources)}")
         value = parse_number(text, f"{what}, {row} at {where}") if text else None
-        source = SOURCES[netlist]
-        # signoff names a run "schematic" while any cell has no layout: with the core drawn,
-        # its runs simulate the extracted core beside the bias core's schematic
-        if source == "schematic" and config.drawn:
-            source = "extracted " + " and ".join(config.drawn)
         lines.setdefault(row, []).append(
-            Line(row, where, corner, settings.strip(), value, unit, source))
+            Line(row, where, corner, settings.strip(), value, unit, sources[netlist]))
     return lines
 
 
@@ -321,11 +389,14 @@ def read_record(path, header):
 
 
 def record_source(path, comment):
+    """Schematic or extracted, in the record's own words where it names its netlists, as make mc
+    writes "tsd_bias and tsd_core extracted netlists"."""
     words = comment.lower()
     found = [source for source, stem in (("schematic", "schematic"), ("extracted", "extract")) if stem in words]
     if len(found) != 1:
         raise InputError(f"{path}: the comment lines must say whether the run was on the schematic or extracted")
-    return found[0]
+    named = re.search(r",\s*([^,]*\bextracted\b[^,]*?) netlists\b", comment)
+    return named.group(1) if named else found[0]
 
 
 def read_trips(path):
@@ -353,6 +424,61 @@ def read_shares(path):
     if missing or len(shares) == len(SHARE_TOTALS):
         raise InputError(f"{path}: needs the blocks and the lines {', '.join(SHARE_TOTALS)}")
     return comment, shares
+
+
+def read_crossings(path):
+    """The crossings record of make crossings: its run, and each corner with its trips."""
+    comments, rows = [], []
+    for line in read_text(path).splitlines():
+        if line.startswith("#"):
+            if rows:
+                raise InputError(f"{path}: comment after the data")
+            comments.append(line.lstrip("#").strip())
+        elif line.strip():
+            rows.append([field.strip() for field in next(csv.reader([line]))])
+    run = CROSSINGS_RUN.search(comments[0]) if comments else None
+    if not run or not comments[0].startswith("generated by make crossings"):
+        raise InputError(f"{path}: the first line does not name make crossings, its run, verdict and netlists")
+    config, verdict, netlists, folder = run.groups()
+    if verdict not in VERDICTS:
+        raise InputError(f"{path}: verdict {verdict!r} is not one of a whole run")
+    figures = {}
+    for comment in comments[1:]:
+        if comment.startswith("figures:"):
+            for entry in comment.partition(":")[2].split(","):
+                match = CROSSINGS_FIGURE.match(entry.strip())
+                if not match:
+                    raise InputError(f"{path}: unreadable figure {entry.strip()!r}")
+                figures[match.group(1)] = {"bench": match.group(2), "unit": match.group(4)}
+    failed = [comment.partition(":")[2].strip() for comment in comments[1:] if comment.startswith("failed:")]
+
+    missing = [row for row in TRIP_ROWS.values() if row not in figures]
+    if missing:
+        raise InputError(f"{path}: no figure line names {', '.join(missing)}")
+    header = CROSSINGS_COLUMNS + list(figures)
+    if not rows or rows[0] != header:
+        raise InputError(f"{path}: header is not {','.join(header)}")
+    corners = []
+    for number, fields in enumerate(rows[1:], start=1):
+        what = f"{path}, data line {number}"
+        if len(fields) != len(header):
+            raise InputError(f"{what}: {len(fields)} fields, expected {len(header)}")
+        corner = dict(zip(header, fields))
+        if not corner["corner"] or corner["corner"] in [known["corner"] for known in corners]:
+            raise InputError(f"{what}: corner {corner['corner']!r} is unnamed or given twice")
+        corner["vdd"] = parse_number(corner["vdd"], f"{what}, vdd")
+        corner["temp"] = parse_number(corner["temp"], f"{what}, temp")
+        corner["trips"] = {}
+        for setting, row in TRIP_ROWS.items():
+            text = corner[row]
+            if not text:
+                raise InputError(f"{what}: {row} did not run at {corner['corner']}")
+            corner["trips"][setting] = None if text == NOT_MEASURED else parse_number(text, f"{what}, {row}")
+        corners.append(corner)
+    if not corners:
+        raise InputError(f"{path}: no corners")
+    return {"config": config, "verdict": verdict, "netlists": netlists, "folder": folder,
+            "figures": figures, "failed": failed, "corners": corners}
 
 
 def read_pending(path):
@@ -546,13 +672,122 @@ def sources_of(values, rows):
     return " and ".join(found) if found else "not measured"
 
 
+def line_at(lines, corner):
+    for line in lines:
+        if line.corner == corner and not line.settings:
+            return line
+    return None
+
+
+def extremes(pairs):
+    """Lowest and highest of (value, corner) pairs, the first of equals, or None where none was measured."""
+    measured = [(value, corner) for value, corner in pairs if value is not None]
+    if not measured:
+        return None
+    return min(measured, key=lambda pair: pair[0]), max(measured, key=lambda pair: pair[0])
+
+
+def at_corner(pair, unit):
+    return f"{with_unit(pair[0], unit)} ({pair[1]})"
+
+
+def window_row(setting, where, pairs, spec, source, run):
+    found = extremes(pairs)
+    unmeasured = [corner for value, corner in pairs if value is None]
+    if found is None:
+        low, high = NOT_MEASURED, NOT_MEASURED
+    else:
+        low, high = at_corner(found[0], "C"), at_corner(found[1], "C")
+    if found is not None and unmeasured:
+        high += f", not measured at {', '.join(unmeasured)}"
+    return [SETTING_NAMES[setting], where, low, high, limit_text(spec), source, run]
+
+
+def window_rows(main, figures, crossings):
+    rows = []
+    for setting, name in TRIP_ROWS.items():
+        figure = figures[name]
+        lines = [line for line in figure.lines if not line.settings]
+        bench = figure.spec["figure"].split(".")[0]
+        rows.append(window_row(setting, f"{len(lines)} corners of the sign-off",
+                               [(line.value, line.corner) for line in lines], figure.spec,
+                               " and ".join(sorted({line.source for line in lines})) or "not measured",
+                               f"signoff run {main.path}, bench {bench}"))
+        rows.append(window_row(setting, f"{len(crossings['corners'])} crossings",
+                               [(corner["trips"][setting], corner["corner"]) for corner in crossings["corners"]],
+                               figure.spec, crossings["netlists"],
+                               f"signoff run {crossings['config']}, bench {crossings['figures'][name]['bench']}"))
+    return rows
+
+
+def crossing_rows(crossings):
+    def kit_corner(name):
+        return "typical" if name == "typ" else name
+
+    return [[corner["corner"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
+             kit_corner(corner["res"]), kit_corner(corner["cap"]), kit_corner(corner["hbt"])]
+            + [NOT_MEASURED if corner["trips"][setting] is None else with_unit(corner["trips"][setting], "C")
+               for setting in SETTINGS]
+            for corner in crossings["corners"]]
+
+
+def leakage_steps(main, figures, blocks):
+    """The trip at each leakage step, as (setting, corner, step, line, config), own leakage first."""
+    steps = []
+    for setting in SETTINGS:
+        block = next(name for name, entry in DRAWN_BLOCKS.items() if entry[2] == setting)
+        own = blocks[block]
+        for corner in LEAKAGE_CORNERS:
+            sources = [(own["figures"][DRAWN_BLOCKS[block][1]], own["config"])]
+            sources += [(figures[name], main) for name in LEAKAGE_ROWS[setting]]
+            for step, (figure, config) in zip(LEAKAGE_STEPS, sources):
+                steps.append((setting, corner, step, line_at(figure.lines, corner), config))
+    return steps
+
+
+def leakage_rows(steps):
+    rows, moves, before = [], {setting: [] for setting in SETTINGS}, None
+    for setting, corner, step, line, config in steps:
+        value = None if line is None else line.value
+        move = ""
+        if step != LEAKAGE_STEPS[0]:
+            if value is None or before is None:
+                move = NOT_MEASURED
+            else:
+                moves[setting].append(value - before)
+                move = with_unit(value - before, "C")
+        before = value
+        rows.append([SETTING_NAMES[setting], corner, step, NOT_MEASURED if value is None else with_unit(value, "C"),
+                     move, "none" if line is None else line.source,
+                     run_text(config) if line is None else run_text(config, line)])
+    return rows, moves
+
+
+def move_text(moves):
+    parts = []
+    for setting in SETTINGS:
+        if not moves[setting]:
+            parts.append(f"at RSEL {SETTING_NAMES[setting]} no doubling was measured")
+        elif min(moves[setting]) == max(moves[setting]):
+            parts.append(f"at RSEL {SETTING_NAMES[setting]} by {with_unit(moves[setting][0], 'C')}")
+        else:
+            parts.append(f"at RSEL {SETTING_NAMES[setting]} by {number(max(moves[setting]))} to "
+                         f"{with_unit(min(moves[setting]), 'C')}")
+    return " and ".join(parts)
+
+
+def check_text(result):
+    details = "; ".join(item.get("text", "") for item in result.get("items", [])) or "no item"
+    return f"{result.get('status')}, {details}"
+
+
 def write_markdown(inputs, out):
-    main, core = inputs["main"], inputs["core"]
-    figures_main, figures_core = inputs["figures"], inputs["core_figures"]
+    main = inputs["main"]
+    figures_main = inputs["figures"]
     models, values = inputs["models"], inputs["values"]
     trip_run, trip_source, trips = inputs["trips"]
     share_run, shares = inputs["shares"]
-    core_report = inputs["core_report"]
+    crossings, blocks = inputs["crossings"], inputs["blocks"]
     text = []
 
     def put(*lines):
@@ -567,9 +802,23 @@ def write_markdown(inputs, out):
         "string and gives VB, which rises with temperature. A comparator with a PMOS input pair compares "
         "the selected tap with VA, the base-emitter voltage of 16 diode-connected npn13G2 units, which "
         "falls. The active-low flag TSD_N is asserted when the die rises past 125 C, or past 145 C with "
-        "RSEL high. On a trip the comparator steers an extra mirror leg into the string, which sets the "
-        "release 10 to 25 C below the trip. Because VB is a resistor ratio times dVBE, the sheet resistance "
-        "of rppd drops out of the trip. Every trip figure is untrimmed.", "")
+        "RSEL high. On a trip the comparator's output, through an inverter inside the core, switches an "
+        "extra mirror leg into the string, which sets the release 10 to 25 C below the trip. Because VB is "
+        "a resistor ratio times dVBE, the sheet resistance of rppd drops out of the trip. Every trip figure "
+        "is untrimmed.", "")
+
+    load = figures_main[LOAD_ROW]
+    if load.worst is None:
+        load_text = (f"Row {LOAD_ROW}, the move of the trip and the hysteresis with that load against none, "
+                     f"was not measured in signoff run {main.path}.")
+    else:
+        measured = len([line for line in load.lines if line.value is not None])
+        corners = (f"all {measured} corners" if measured == len(load.lines)
+                   else f"{measured} of {len(load.lines)} corners, the others not measured")
+        load_text = (f"With that load the rising trip and the hysteresis of either setting moved by at most "
+                     f"{value_text(load.worst.value, load.worst.unit)} against no load at {corners} (row "
+                     f"{LOAD_ROW}, limit {limit_text(load.spec)}, {load.worst.source}, "
+                     f"{run_text(main, load.worst)}).")
 
     put("## Ports", "", table(["port", "direction", "function"], PORTS), "",
         "EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges "
@@ -577,7 +826,9 @@ def write_markdown(inputs, out):
         "no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, "
         "most while EN falls. After EN rises "
         "or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high "
-        "until then.", "")
+        "until then. A dip of the supply below about 1.3 V (at 125 C) restarts that hold.", "",
+        "TSD_N drives a load of up to 2 pF with 1 uA pulled to VDD or to VSS, and every testbench loads it "
+        f"with 2 pF. {load_text}", "")
 
     put("## Operating conditions", "",
         "The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The temperature sweeps are "
@@ -586,21 +837,54 @@ def write_markdown(inputs, out):
         "names another.", "",
         table(["corner", "MOS", "VDD (V)", "temperature (C)", "rppd", "MIM", "npn13G2"], corner_rows(main)), "")
 
+    if main.undrawn:
+        netlist_text = (f" In `{main.path}` {' and '.join(main.drawn) or 'no block'} is simulated from its "
+                        f"extracted layout, and {' and '.join(main.undrawn)}, which is not drawn, from its "
+                        f"schematic. The sign-off status of its rows reads 'met on the schematic' because "
+                        f"{' and '.join(main.undrawn)} has no layout.")
+    else:
+        netlist_text = (f" Every row of `{main.path}` simulates {' and '.join(sorted(main.drawn))} from their "
+                        "extracted layouts.")
+    verdicts = [f"`signoff run {main.path}` ended SIGNOFF {inputs['report']['verdict']}"]
+    verdicts += [f"that of `{entry['config'].path}` SIGNOFF {entry['report']['verdict']}" for entry in blocks.values()]
     put("## Sign-off", "",
-        f"The last run of `signoff run {main.path}` ended SIGNOFF {inputs['report']['verdict']}, and the last "
-        f"run of `signoff run {core.path}` ended SIGNOFF {core_report['verdict']}. Only a run that ends "
+        f"The last run of {', '.join(verdicts[:-1])} and {verdicts[-1]}. Only a run that ends "
         "SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the "
         "extracted layout) and the run that made it. The worst value is the one nearest its limit."
-        + (f" In `{main.path}` {' and '.join(main.drawn)} is simulated from its extracted layout, and "
-           f"{' and '.join(main.undrawn)}, which is not drawn, from its schematic; the sign-off status of "
-           f"its rows reads 'met on the schematic' because {' and '.join(main.undrawn)} has no layout."
-           if main.drawn and main.undrawn else ""),
-        "")
+        + netlist_text, "")
 
     put("## Main figures", "", table(FIGURE_HEADER, figure_rows(main, figures_main, MAIN_ROWS)), "",
         f"![Trip and release at each corner]({CORNER_PLOT})", "",
         f"The plot shows the rising trip and the release (trip less hysteresis) at each corner, from "
-        f"signoff run {main.path} on the {sources_of(values, TRIP_ROWS.values())} netlist.", "")
+        f"signoff run {main.path} on the {sources_of(values, TRIP_ROWS.values())} netlists.", "")
+
+    count = len(crossings["failed"])
+    failed = "" if not count else (
+        f" Its record lists {count} failed {'check' if count == 1 else 'checks'}, given under Open items.")
+    put("## Trip window", "",
+        "The table gives the window of the untrimmed rising trip over the corners of the sign-off and over "
+        "the crossings of the ranges. The crossings pair MOS, supply and temperature extremes with rppd, "
+        "MIM and npn13G2 corners that pull the other way, and set rppd and MIM at one extreme with "
+        "npn13G2 at the other, which the PDK allows because it varies them independently. They are run "
+        "once outside CI by make crossings, and no datasheet is written "
+        f"without their record. Their last run, signoff run {crossings['config']} in {crossings['folder']}, "
+        f"ended SIGNOFF {crossings['verdict']}.{failed}", "",
+        table(["RSEL", "corners", "lowest trip", "highest trip", "limit", "source", "run"],
+              window_rows(main, figures_main, crossings)), "",
+        f"The trip at each crossing, from signoff run {crossings['config']} on the {crossings['netlists']} "
+        "netlists:", "",
+        table(["corner", "MOS", "VDD (V)", "temperature (C)", "rppd", "MIM", "npn13G2",
+               "trip, RSEL low", "trip, RSEL high"], crossing_rows(crossings)), "")
+
+    leakage, moves = leakage_rows(leakage_steps(main, figures_main, blocks))
+    put("## Collector leakage of Q2", "",
+        "No corner of the PDK varies the collector-substrate saturation current of npn13G2, which "
+        "dominates the leakage of Q2's small units above 125 C. Benches trip_leak and trip_leak4 add "
+        "collector junctions on Q2's collector, which double its leakage and make it four times its own. "
+        f"At tt and fast each doubling moved the trip {move_text(moves)}. The trip with Q2's own leakage "
+        "comes from bench trip, which the leakage benches copy, in the drawn blocks' own runs.", "",
+        table(["RSEL", "corner", "Q2's leakage", "rising trip", "move from the step before", "source", "run"],
+              leakage), "")
 
     others = [name for name, spec in main.specs.items() if name not in MAIN_ROWS and not spec.get("stretch")]
     stretch = [name for name, spec in main.specs.items() if name not in MAIN_ROWS and spec.get("stretch")]
@@ -618,7 +902,7 @@ def write_markdown(inputs, out):
         "same sign-off run. An error is the model less the transistors.", "",
         f"The model figures come from {run_text(main, bench='model')} (source model) at the corner of each "
         f"line, and the transistor figures from the same run on the {sources_of(values, TRIP_ROWS.values())} "
-        "netlist.", "",
+        "netlists.", "",
         table(["corner", "RSEL", "trip, model (C)", "trip, transistors (C)", "error (C)",
                "release, model (C)", "release, transistors (C)", "error (C)"], model_rows(models, values)), "")
 
@@ -651,7 +935,7 @@ def write_markdown(inputs, out):
                    trip_source if block == "transistors" else "model"] for block, sigma in shares.items()]
     put("## Mismatch", "",
         f"The rising trip was simulated over {MC_SAMPLES} fixed mismatch seeds at tt on the {trip_source} "
-        f"netlist ({trip_run}). The "
+        f"netlists ({trip_run}). The "
         "95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the "
         "Wilson-Hilferty approximation. The limit on the sigma applies at tt.", "",
         table(["RSEL", "samples", "mean (C)", "sigma (C)", "sigma, 95 % interval (C)", "lowest (C)",
@@ -661,32 +945,34 @@ def write_markdown(inputs, out):
         table(["block", "share, RSEL low (C)", "share, RSEL high (C)", "source"], share_rows), "",
         f"![Rising trips over {MC_SAMPLES} mismatch seeds]({MC_PLOT})", "")
 
-    area = core_report["figures"].get("tsd_core.area_um2")
-    area_text = (f"Its area from the layout is {area:,.0f} um2." if area is not None
-                 else "The run gives no area from the layout.")
-    check_rows = []
-    for check in ("drc", "lvs"):
-        result = core_report["checks"][check]
-        details = "; ".join(item.get("text", "") for item in result.get("items", [])) or "no item"
-        check_rows.append([check.upper(), result.get("status"), details])
-    core_figure = figures_core[CORE_ROW]
-    core_rows = []
-    for line in core_figure.lines:
-        core_rows.append([line.corner, "not measured" if line.value is None else value_text(line.value, line.unit),
-                          limit_text(core_figure.spec), line.source, run_text(core, line)])
-    picture = os.path.relpath(inputs["picture"], out)
-    put("## Drawn core", "",
-        "tsd_core, which holds the comparator, the sensing branches, the rppd string, the VA array and the "
-        f"hysteresis leg, is drawn in Magic. {area_text} Its configuration ({core.path}) runs the PDK's DRC, "
-        "LVS with netgen, the extraction and the rising trip at RSEL low on the extracted core beside the "
-        "bias core's schematic.", "",
-        table(["check", "status", "result"], check_rows), "",
-        table(["corner", core_figure.spec.get("about", CORE_ROW), "limit", "source", "run"], core_rows), "",
-        f"![Drawn core]({picture})", "")
+    block_rows, trip_rows = [], []
+    for block, entry in blocks.items():
+        config, report = entry["config"], entry["report"]
+        figure = entry["figures"][DRAWN_BLOCKS[block][1]]
+        block_rows.append([block, f"{report['figures'][f'{block}.area_um2']:,.0f}", check_text(report["checks"]["drc"]),
+                           check_text(report["checks"]["lvs"]), f"SIGNOFF {report['verdict']}",
+                           f"signoff run {config.path}"])
+        for line in figure.lines:
+            trip_rows.append([block, SETTING_NAMES[DRAWN_BLOCKS[block][2]], line.corner,
+                              NOT_MEASURED if line.value is None else value_text(line.value, line.unit),
+                              limit_text(figure.spec), line.source, run_text(config, line)])
+    put("## Drawn blocks", "",
+        "Both blocks are drawn in Magic. "
+        + " ".join(f"{block} {BLOCK_TEXT[block]}" for block in blocks)
+        + " Each block's own configuration runs the PDK's DRC, LVS with netgen, the extraction and the "
+        "rising trip of one RSEL setting on its extracted layout at tt, slow and fast. The other block is "
+        "simulated as the bench includes it, as the source column shows.", "",
+        table(["block", "area (um2)", "DRC", "LVS", "verdict", "run"], block_rows), "",
+        table(["block", "RSEL", "corner", "rising trip", "limit", "source", "run"], trip_rows), "")
+    for block, entry in blocks.items():
+        put(f"![{block} layout]({os.path.relpath(entry['picture'], out)})", "")
 
     put("## Open items", "", "The sign-off lists these items as open in signoff/pending.", "")
     put(*([f"- `{key}`, {reason}" for key, reason in inputs["pending"]] or ["- none"]), "")
-    unmet = failed_items(main.path, inputs["report"]) + failed_items(core.path, core_report)
+    unmet = failed_items(main.path, inputs["report"])
+    for entry in blocks.values():
+        unmet += failed_items(entry["config"].path, entry["report"])
+    unmet += [f"{crossings['config']}, {item}" for item in crossings["failed"]]
     put("These checks failed or gave no value in the last runs.", "")
     put(*([f"- {item}" for item in unmet] or ["- none"]), "")
     return "\n".join(text)
@@ -781,46 +1067,67 @@ def gather(root, build):
             problems.append(str(error))
 
     load("main", read_config, root, MAIN_CONFIG)
-    load("core", read_config, root, CORE_CONFIG)
     spec = build / "signoff" / "tsd" / "spec"
-    core_spec = build / "signoff" / "tsd_core" / "spec"
     if "main" in inputs:
-        load("values", read_values, spec / "values.csv", inputs["main"])
+        load("values", read_values, spec / "values.csv", inputs["main"], main_sources(inputs["main"]))
         load("table", read_table, spec / "table.md", inputs["main"])
         load("models", read_models, spec / "model", inputs["main"])
-    if "core" in inputs:
-        load("core_values", read_values, core_spec / "values.csv", inputs["core"])
     load("report", read_report, build / "signoff" / "tsd" / "report.json")
-    load("core_report", read_report, build / "signoff" / "tsd_core" / "report.json")
     load("trips", read_trips, root / "doc" / "mc" / "trip_tt.csv")
     load("shares", read_shares, root / "doc" / "mc" / "shares.csv")
+    load("crossings", read_crossings, root / CROSSINGS_RECORD)
     load("pending", read_pending, root / "signoff" / "pending")
-    load("picture", read_picture, root / LAYOUT_PICTURE)
 
     if "main" in inputs:
-        missing = [name for name in MAIN_ROWS if name not in inputs["main"].specs]
+        main = inputs["main"]
+        missing = [name for name in MAIN_ROWS + [LOAD_ROW] + [row for rows in LEAKAGE_ROWS.values() for row in rows]
+                   if name not in main.specs]
         if missing:
             problems.append(f"{root / MAIN_CONFIG}: no rows {', '.join(missing)}")
-    if "core" in inputs and CORE_ROW not in inputs["core"].specs:
-        problems.append(f"{root / CORE_CONFIG}: no row {CORE_ROW}")
-    if "core_report" in inputs:
-        for check in ("drc", "lvs"):
-            if not isinstance(inputs["core_report"]["checks"].get(check), dict):
-                problems.append(f"{build / 'signoff' / 'tsd_core' / 'report.json'}: no {check} check")
+        absent = [name for name in DRAWN_BLOCKS if name not in main.drawn + main.undrawn]
+        if absent:
+            problems.append(f"{root / MAIN_CONFIG}: [library] cells lack {', '.join(absent)}")
+    if {"main", "crossings"} <= inputs.keys():
+        for row in TRIP_ROWS.values():
+            unit = inputs["crossings"]["figures"][row]["unit"]
+            if unit != inputs["main"].specs.get(row, {}).get("unit"):
+                problems.append(f"{root / CROSSINGS_RECORD}: {row} in {unit}, not in the unit of {MAIN_CONFIG}")
     if {"main", "values", "table", "report"} <= inputs.keys():
+        load("figures", collect_figures, inputs["main"], inputs["values"], inputs["table"], inputs["report"],
+             build / "signoff" / "tsd" / "report.json")
+
+    # each drawn block's own configuration and run
+    blocks = {}
+    for block, (relative, row, _, picture) in DRAWN_BLOCKS.items():
+        run = build / "signoff" / Path(relative).stem
+        entry = blocks[block] = {}
         try:
-            inputs["figures"] = collect_figures(inputs["main"], inputs["values"], inputs["table"], inputs["report"],
-                                        build / "signoff" / "tsd" / "report.json")
+            entry["picture"] = read_picture(root / picture)
         except InputError as error:
             problems.append(str(error))
-    if {"core", "core_values", "core_report"} <= inputs.keys():
         try:
-            inputs["core_figures"] = collect_figures(inputs["core"], inputs["core_values"], None, inputs["core_report"],
-                                             build / "signoff" / "tsd_core" / "report.json")
+            report = entry["report"] = read_report(run / "report.json")
+            for name in ("drc", "lvs"):
+                if not isinstance(report["checks"].get(name), dict):
+                    raise InputError(f"{run / 'report.json'}: no {name} check")
+            if f"{block}.area_um2" not in report["figures"]:
+                raise InputError(f"{run / 'report.json'}: no figure {block}.area_um2")
         except InputError as error:
             problems.append(str(error))
-        if not inputs["core_values"].get(CORE_ROW):
-            problems.append(f"{core_spec / 'values.csv'}: no {CORE_ROW}")
+        try:
+            config = entry["config"] = read_config(root, relative)
+            if row not in config.specs:
+                raise InputError(f"{root / relative}: no row {row}")
+            if "main" in inputs:
+                values = read_values(run / "spec" / "values.csv", config,
+                                     block_sources(root, config, row, inputs["main"]))
+                if not values.get(row):
+                    raise InputError(f"{run / 'spec' / 'values.csv'}: no {row}")
+                if "report" in entry:
+                    entry["figures"] = collect_figures(config, values, None, entry["report"], run / "report.json")
+        except InputError as error:
+            problems.append(str(error))
+    inputs["blocks"] = blocks
     return inputs, problems
 
 

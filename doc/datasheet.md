@@ -3,7 +3,7 @@
 
 ## Function
 
-Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, built from the PDK's sg13_hv devices. A PTAT current from a dVBE core on npn13G2 arrays flows into an rppd string and gives VB, which rises with temperature. A comparator with a PMOS input pair compares the selected tap with VA, the base-emitter voltage of 16 diode-connected npn13G2 units, which falls. The active-low flag TSD_N is asserted when the die rises past 125 C, or past 145 C with RSEL high. On a trip the comparator steers an extra mirror leg into the string, which sets the release 10 to 25 C below the trip. Because VB is a resistor ratio times dVBE, the sheet resistance of rppd drops out of the trip. Every trip figure is untrimmed.
+Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, built from the PDK's sg13_hv devices. A PTAT current from a dVBE core on npn13G2 arrays flows into an rppd string and gives VB, which rises with temperature. A comparator with a PMOS input pair compares the selected tap with VA, the base-emitter voltage of 16 diode-connected npn13G2 units, which falls. The active-low flag TSD_N is asserted when the die rises past 125 C, or past 145 C with RSEL high. On a trip the comparator's output, through an inverter inside the core, switches an extra mirror leg into the string, which sets the release 10 to 25 C below the trip. Because VB is a resistor ratio times dVBE, the sheet resistance of rppd drops out of the trip. Every trip figure is untrimmed.
 
 ## Ports
 
@@ -12,9 +12,11 @@ Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, bu
 | VDD, VSS | supply | 2.7 to 3.6 V |
 | EN | input | high runs the macro, low stops every current and holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
-| TSD_N | output | low while the die is hot, CMOS, rail to rail |
+| TSD_N | output | low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail |
 
-EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, most while EN falls. After EN rises or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high until then.
+EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, most while EN falls. After EN rises or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high until then. A dip of the supply below about 1.3 V (at 125 C) restarts that hold.
+
+TSD_N drives a load of up to 2 pF with 1 uA pulled to VDD or to VSS, and every testbench loads it with 2 pF. With that load the rising trip and the hysteresis of either setting moved by at most 0 C against no load at all 5 corners (row load_shift, limit 0.2 C at most, tsd_bias and tsd_core extracted, signoff run signoff/tsd.toml, corner tt).
 
 ## Operating conditions
 
@@ -30,57 +32,106 @@ The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The tempera
 
 ## Sign-off
 
-The last run of `signoff run signoff/tsd.toml` ended SIGNOFF PASS, and the last run of `signoff run signoff/tsd_core.toml` ended SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit. In `signoff/tsd.toml` tsd_core is simulated from its extracted layout, and tsd_bias, which is not drawn, from its schematic; the sign-off status of its rows reads 'met on the schematic' because tsd_bias has no layout.
+The last run of `signoff run signoff/tsd.toml` ended SIGNOFF PASS, that of `signoff/tsd_core.toml` SIGNOFF PASS and that of `signoff/tsd_bias.toml` SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit. Every row of `signoff/tsd.toml` simulates tsd_bias and tsd_core from their extracted layouts.
 
 ## Main figures
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | 117 to 133 C | 128.1 C | 123.7 to 128.1 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 148.3 C | 144.9 to 148.3 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 18 C | 17.8 to 18 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 17 C | 17 to 18 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.1104 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
-| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 0.85234 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met on the schematic |
-| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.53 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 4.1307e-05 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 9.252 us | 0 to 9.252 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
-| TSD_N valid after EN rises | 20 us at most | 11.603 us | 0 to 11.603 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=165 | met on the schematic |
-| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.925 us | 0.596 to 7.925 us over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=-40 | met on the schematic |
+| Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | 117 to 133 C | 128.1 C | 123.7 to 128.1 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 148.3 C | 144.9 to 148.3 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 18 C | 17.8 to 18 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 17 C | 17 to 18 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.292 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
+| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 0.98951 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
+| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.534 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 8.1737e-05 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 9.501 us | 0 to 9.501 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
+| TSD_N valid after EN rises | 20 us at most | 12.076 us | 0 to 12.076 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
+| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.99 us | 0.788 to 7.99 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=-40 | met |
 
 ![Trip and release at each corner](datasheet_corners.png)
 
-The plot shows the rising trip and the release (trip less hysteresis) at each corner, from signoff run signoff/tsd.toml on the extracted tsd_core netlist.
+The plot shows the rising trip and the release (trip less hysteresis) at each corner, from signoff run signoff/tsd.toml on the tsd_bias and tsd_core extracted netlists.
+
+## Trip window
+
+The table gives the window of the untrimmed rising trip over the corners of the sign-off and over the crossings of the ranges. The crossings pair MOS, supply and temperature extremes with rppd, MIM and npn13G2 corners that pull the other way, and set rppd and MIM at one extreme with npn13G2 at the other, which the PDK allows because it varies them independently. They are run once outside CI by make crossings, and no datasheet is written without their record. Their last run, signoff run benches/crossings.toml in build/signoff/crossings, ended SIGNOFF PASS.
+
+| RSEL | corners | lowest trip | highest trip | limit | source | run |
+|---|---|---|---|---|---|---|
+| low | 5 corners of the sign-off | 123.7 C (fast) | 128.1 C (slow) | 117 to 133 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, bench sweep |
+| low | 11 crossings | 121.12 C (tt_res_wcs_hbt_bcs) | 130.62 C (slow_res_bcs_hbt_wcs) | 117 to 133 C | tsd_bias and tsd_core extracted | signoff run benches/crossings.toml, bench trip |
+| high | 5 corners of the sign-off | 144.9 C (fast) | 148.3 C (slow) | 137 to 153 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, bench sweep |
+| high | 11 crossings | 142.38 C (tt_res_wcs_hbt_bcs) | 150.88 C (tt_res_bcs_hbt_wcs) | 137 to 153 C | tsd_bias and tsd_core extracted | signoff run benches/crossings.toml, bench trip |
+
+The trip at each crossing, from signoff run benches/crossings.toml on the tsd_bias and tsd_core extracted netlists:
+
+| corner | MOS | VDD (V) | temperature (C) | rppd | MIM | npn13G2 | trip, RSEL low | trip, RSEL high |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical | typical | typical | 125.38 C | 146.12 C |
+| slow_cold_bcs | ss | 2.7 | -40 | bcs | bcs | bcs | 123.62 C | 144.88 C |
+| fast_hot_wcs | ff | 2.7 | 165 | wcs | wcs | wcs | 128.12 C | 148.38 C |
+| tt_bcs | tt | 3.3 | 27 | bcs | bcs | bcs | 123.62 C | 144.88 C |
+| tt_wcs | tt | 3.3 | 27 | wcs | wcs | wcs | 127.88 C | 148.38 C |
+| tt_res_wcs_hbt_bcs | tt | 3.3 | 27 | wcs | wcs | bcs | 121.12 C | 142.38 C |
+| tt_res_bcs_hbt_wcs | tt | 3.3 | 27 | bcs | bcs | wcs | 130.38 C | 150.88 C |
+| slow_res_wcs_hbt_bcs | ss | 2.7 | -40 | wcs | wcs | bcs | 121.12 C | 142.38 C |
+| slow_res_bcs_hbt_wcs | ss | 2.7 | -40 | bcs | bcs | wcs | 130.62 C | 150.88 C |
+| fast_res_wcs_hbt_bcs | ff | 3.6 | 150 | wcs | wcs | bcs | 121.12 C | 142.38 C |
+| fast_res_bcs_hbt_wcs | ff | 3.6 | 150 | bcs | bcs | wcs | 130.38 C | 150.88 C |
+
+## Collector leakage of Q2
+
+No corner of the PDK varies the collector-substrate saturation current of npn13G2, which dominates the leakage of Q2's small units above 125 C. Benches trip_leak and trip_leak4 add collector junctions on Q2's collector, which double its leakage and make it four times its own. At tt and fast each doubling moved the trip at RSEL low by -0.75 to -1.5 C and at RSEL high by -2.25 to -3.75 C. The trip with Q2's own leakage comes from bench trip, which the leakage benches copy, in the drawn blocks' own runs.
+
+| RSEL | corner | Q2's leakage | rising trip | move from the step before | source | run |
+|---|---|---|---|---|---|---|
+| low | tt | own | 125.38 C |  | tsd_core extracted, tsd_bias schematic | signoff run signoff/tsd_core.toml, corner tt |
+| low | tt | twice | 124.38 C | -1 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt |
+| low | tt | four times | 122.88 C | -1.5 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt |
+| low | fast | own | 123.62 C |  | tsd_core extracted, tsd_bias schematic | signoff run signoff/tsd_core.toml, corner fast |
+| low | fast | twice | 122.88 C | -0.75 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast |
+| low | fast | four times | 121.38 C | -1.5 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast |
+| high | tt | own | 146.12 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd_bias.toml, corner tt |
+| high | tt | twice | 143.62 C | -2.5 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt |
+| high | tt | four times | 139.88 C | -3.75 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt |
+| high | fast | own | 144.88 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd_bias.toml, corner fast |
+| high | fast | twice | 142.62 C | -2.25 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast |
+| high | fast | four times | 139.38 C | -3.25 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast |
 
 ## Further rows
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Whole macro trips and releases, typical corner | yes | yes |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Whole macro trips and releases, every corner | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Glitches on TSD_N from a 300 mV, 1 ns supply step at trip -10 C and +10 C | none | 0 | 0 in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N reads high after the supply ramp at -40 C and 27 C | 0.9 of VDD at least | 0.9999 of VDD | 0.9999 to 1 of VDD over 10 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow, temp=-40 | met on the schematic |
-| TSD_N reads low after the supply ramp at 165 C | 0.1 of VDD at most | 0 of VDD | -0.0001 to 0 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
-| TSD_N reads high after EN rises at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=-40 | met on the schematic |
-| TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, temp=165 | met on the schematic |
-| Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.997 dB | -13.294 to -12.997 dB over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic |
-| Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.7878 V | 0.4465 to 0.7878 V over 15 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, temp=-40 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.56117 V | 0.53323 to 0.56117 V over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv | met on the schematic |
-| Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.0929 C |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, en_check=1 | met on the schematic |
-| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.154 uA |  | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| With 1 ms edges, TSD_N reads its state after EN rises and through RSEL rising and falling, and EN falling stops the macro | yes | yes | yes in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt, edge=1m | met on the schematic |
-| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 625.44 uA | 251.06 to 625.44 uA over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met on the schematic |
-| Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
-| Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
-| TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 0.96329 of VDD | 0.96329 to 0.98225 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow_highv | met on the schematic |
-| Lowest TSD_N over VDD after supply dips to 0.25 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 0.93048 of VDD | 0.93048 to 0.98003 of VDD over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast | met on the schematic |
-| Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV in all 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner tt | met on the schematic |
-| Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1332 C | 0.0709 to 0.1332 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner fast_lowv | met on the schematic |
+| Whole macro trips and releases, typical corner | yes | yes |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Whole macro trips and releases, every corner | yes | yes | yes in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Glitches on TSD_N from a 300 mV, 1 ns supply step at trip -10 C and +10 C | none | 0 | 0 in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| TSD_N reads high after the supply ramp at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, temp=-40 | met |
+| TSD_N reads low after the supply ramp at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, temp=165 | met |
+| TSD_N reads high after EN rises at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 10 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, temp=-40 | met |
+| TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, temp=165 | met |
+| Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.982 dB | -13.278 to -12.982 dB over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.7699 V | 0.4505 to 0.7699 V over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv, temp=-40 | met |
+| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.55679 V | 0.5389 to 0.55679 V over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv | met |
+| Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.0929 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| With 1 ms edges, TSD_N reads its state after EN rises and through RSEL rising and falling, and EN falling stops the macro | yes | yes | yes in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, edge=1m | met |
+| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 618.83 uA | 298.5 to 618.83 uA over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met |
+| Largest move of a rising trip or a hysteresis, either RSEL setting, with 2 pF and 1 uA pulled to VDD or to VSS on TSD_N against none | 0.2 C at most | 0 C | 0 C in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, en_check=1 | met |
+| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.158 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
+| Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
+| Rising trip, RSEL=0, with Q2's collector-substrate leakage four times its own | 117 to 133 C | 121.38 C | 121.38 to 122.88 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
+| Rising trip, RSEL=1, with Q2's collector-substrate leakage four times its own | 137 to 153 C | 139.38 C | 139.38 to 139.88 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
+| TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 0.99004 of VDD | 0.99004 to 0.99999 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Lowest TSD_N over VDD after supply dips to 0.25 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 0.99241 of VDD | 0.99241 to 1 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1332 C | 0.0709 to 0.1332 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast_lowv | met |
 
 ### Stretch goals
 
@@ -88,14 +139,14 @@ Stretch rows are printed and gate nothing.
 
 | figure | limit | worst | all runs | source | run of the worst | sign-off status |
 |---|---|---|---|---|---|---|
-| Rising trip, RSEL=0, within 5 C over all corners, extracted | 120 to 130 C | 128.1 C | 123.7 to 128.1 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
-| Rising trip, RSEL=1, within 5 C over all corners, extracted | 140 to 150 C | 148.3 C | 144.9 to 148.3 C over 5 runs | extracted tsd_core | signoff run signoff/tsd.toml, corner slow | met on the schematic (stretch) |
+| Rising trip, RSEL=0, within 5 C over all corners, extracted | 120 to 130 C | 128.1 C | 123.7 to 128.1 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met (stretch) |
+| Rising trip, RSEL=1, within 5 C over all corners, extracted | 140 to 150 C | 148.3 C | 144.9 to 148.3 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met (stretch) |
 
 ## Trip model
 
 The model predicts the trip and the release from VA, the voltage across R1, the string and mirror ratios and the comparator offset, each taken from block simulations at the same corner. Its figures are set beside those of the transistors. The transistors' trip is the one that the model bench simulates at that corner, and their release is the rising trip less the hysteresis from bench sweep of the same sign-off run. An error is the model less the transistors.
 
-The model figures come from signoff run signoff/tsd.toml, bench model (source model) at the corner of each line, and the transistor figures from the same run on the extracted tsd_core netlist.
+The model figures come from signoff run signoff/tsd.toml, bench model (source model) at the corner of each line, and the transistor figures from the same run on the tsd_bias and tsd_core extracted netlists.
 
 | corner | RSEL | trip, model (C) | trip, transistors (C) | error (C) | release, model (C) | release, transistors (C) | error (C) |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +181,7 @@ The npn13G2 model card is stated for -40 to 125 C and a VBE of 0.65 to 0.96 V. T
 
 ## Mismatch
 
-The rising trip was simulated over 200 fixed mismatch seeds at tt on the extracted netlist (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, extracted core netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
+The rising trip was simulated over 200 fixed mismatch seeds at tt on the extracted core netlists (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, extracted core netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
 
 | RSEL | samples | mean (C) | sigma (C) | sigma, 95 % interval (C) | lowest (C) | highest (C) | limit on sigma |
 |---|---|---|---|---|---|---|---|
@@ -148,32 +199,38 @@ Each block's share of the trip sigma comes from the model with only that block m
 | comparator offset | 0.53 | 0.45 | model |
 | model, all blocks | 1.30 | 1.03 | model |
 | blocks in quadrature | 1.33 | 1.05 | model |
-| transistors, 200 seeds | 1.22 | 0.94 | extracted |
+| transistors, 200 seeds | 1.22 | 0.94 | extracted core |
 
 ![Rising trips over 200 mismatch seeds](datasheet_mc.png)
 
-## Drawn core
+## Drawn blocks
 
-tsd_core, which holds the comparator, the sensing branches, the rppd string, the VA array and the hysteresis leg, is drawn in Magic. Its area from the layout is 22,575 um2. Its configuration (signoff/tsd_core.toml) runs the PDK's DRC, LVS with netgen, the extraction and the rising trip at RSEL low on the extracted core beside the bias core's schematic.
+Both blocks are drawn in Magic. tsd_core holds the comparator, the PMOS mirror row (MP1, MPC1 and MP2), the rppd string with R1, the VA array of 16 npn13G2 units, the hysteresis leg with its switch MPHS and the inverter of HOT that drives it, the power-up hold and the supply-dip detector. tsd_bias holds the dVBE core, with Q1 and Q2 (16 and 64 npn13G2 units) placed common-centroid in one 10 by 8 array inside a ring of 40 dummy units, the interdigitated MN1 and MN2, the cascode bias, the start-up circuit and the MIM decoupling of VPB and VPC. Each block's own configuration runs the PDK's DRC, LVS with netgen, the extraction and the rising trip of one RSEL setting on its extracted layout at tt, slow and fast. The other block is simulated as the bench includes it, as the source column shows.
 
-| check | status | result |
-|---|---|---|
-| DRC | pass | no violation |
-| LVS | pass | 208 devices and 9 ports match |
+| block | area (um2) | DRC | LVS | verdict | run |
+|---|---|---|---|---|---|
+| tsd_core | 37,940 | pass, no violation | pass, 231 devices and 10 ports match | SIGNOFF PASS | signoff run signoff/tsd_core.toml |
+| tsd_bias | 12,615 | pass, no violation | pass, 111 devices and 8 ports match | SIGNOFF PASS | signoff run signoff/tsd_bias.toml |
 
-| corner | Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | limit | source | run |
-|---|---|---|---|---|
-| tt | 125.38 C | 117 to 133 C | extracted | signoff run signoff/tsd_core.toml, corner tt |
-| slow | 128.12 C | 117 to 133 C | extracted | signoff run signoff/tsd_core.toml, corner slow |
-| fast | 123.62 C | 117 to 133 C | extracted | signoff run signoff/tsd_core.toml, corner fast |
+| block | RSEL | corner | rising trip | limit | source | run |
+|---|---|---|---|---|---|---|
+| tsd_core | low | tt | 125.38 C | 117 to 133 C | tsd_core extracted, tsd_bias schematic | signoff run signoff/tsd_core.toml, corner tt |
+| tsd_core | low | slow | 128.12 C | 117 to 133 C | tsd_core extracted, tsd_bias schematic | signoff run signoff/tsd_core.toml, corner slow |
+| tsd_core | low | fast | 123.62 C | 117 to 133 C | tsd_core extracted, tsd_bias schematic | signoff run signoff/tsd_core.toml, corner fast |
+| tsd_bias | high | tt | 146.12 C | 137 to 153 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd_bias.toml, corner tt |
+| tsd_bias | high | slow | 148.38 C | 137 to 153 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd_bias.toml, corner slow |
+| tsd_bias | high | fast | 144.88 C | 137 to 153 C | tsd_bias and tsd_core extracted | signoff run signoff/tsd_bias.toml, corner fast |
 
-![Drawn core](tsd_core_layout.png)
+![tsd_core layout](tsd_core_layout.png)
+
+![tsd_bias layout](tsd_bias_layout.png)
 
 ## Open items
 
 The sign-off lists these items as open in signoff/pending.
 
-- none
+- `tsd_top`, the whole macro drawn and extracted as one: not built yet; tsd_bias and tsd_core are drawn and signed off as blocks, and signoff/tsd_top.toml comes with the macro's layout
+- `tsd_top:spec:trip_125_macro`, rising trip at RSEL low on the whole macro extracted as one: not built yet, as above
 
 These checks failed or gave no value in the last runs.
 
