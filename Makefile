@@ -93,7 +93,7 @@ build/signoff/%/report.json:
 	$(MAKE) --no-print-directory netlist layout extracted
 	signoff run signoff/$*.toml
 
-datasheet: build/signoff/tsd/report.json build/signoff/tsd_core/report.json
+datasheet: $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 	python3 doc/datasheet.py
 
 # bench trip at tt on the extracted core beside the bias core's schematic
