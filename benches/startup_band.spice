@@ -69,29 +69,33 @@ if $swept and running and settled
   echo "dropout_lowest = $&lowest"
 end
 
-* shallow dips to 0.25 V, 3 C below the trip, where the hold once failed to restart
+* dips below the operating range, 3 C below the trip, where the hold once failed to restart. each
+* is judged from 0.1 us after its own return, as the dropout is
 set shallow = 1
 set deepest = 1
-foreach width 0.5u 1u
-  alterparam dip = 0.25
-  alterparam width = $width
-  reset
-  option temp = $neartemp
-  tran 50n 80u
-  let ratio = v(tsd_n) / (v(vdd) + 1e-6)
-  meas tran before find ratio at=39.9u
-  meas tran lowest min ratio from=41.3u to=80u
-  meas tran e2 find v(x1.e2) at=79.9u
-  meas tran eref find v(ref) at=79.9u
-  let running = abs(e2 / eref - 1) lt 0.2
-  let settled = before gt 0.9
-  echo "dip to 0.25 V for $width at $neartemp C: tsd_n/vdd $&before before, $&lowest lowest after"
-  if running and settled
-    if lowest lt $deepest
-      set deepest = "$&lowest"
+foreach depth 0.25 0.5 0.75
+  foreach width 0.5u 1u
+    alterparam dip = $depth
+    alterparam width = $width
+    reset
+    option temp = $neartemp
+    tran 50n 80u
+    let ratio = v(tsd_n) / (v(vdd) + 1e-6)
+    let judged = 40.3u + $width
+    meas tran before find ratio at=39.9u
+    meas tran lowest min ratio from=$&judged to=80u
+    meas tran e2 find v(x1.e2) at=79.9u
+    meas tran eref find v(ref) at=79.9u
+    let running = abs(e2 / eref - 1) lt 0.2
+    let settled = before gt 0.9
+    echo "dip to $depth V for $width at $neartemp C: tsd_n/vdd $&before before, $&lowest lowest after"
+    if running and settled
+      if lowest lt $deepest
+        set deepest = "$&lowest"
+      end
+    else
+      set shallow = 0
     end
-  else
-    set shallow = 0
   end
 end
 if $swept and $shallow

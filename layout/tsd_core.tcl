@@ -46,8 +46,10 @@ namespace eval core {
         w_hold_n     2
         w_hot_cap    2
         l_hot_cap    2
-        w_store      4
-        l_store      4
+        w_store      10
+        l_store      10
+        l_dip        10
+        w_boost      4
     }
 
     # rppd generator: unit spacing, contact pad offset and size, pSD beyond the poly body
@@ -142,7 +144,8 @@ proc core::logic_rows {} {
         [list MEPR p $size(w_up) $size(l_switch) ENI ENX VDD VDD] \
         [list MEPB p $size(w_up) $size(l_switch) ENB ENI VDD VDD] \
         [list MRDP p $size(w_switch) $size(l_ready) RDY VPB VDD VDD] \
-        [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY VDD VDD]]
+        [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY VDD VDD] \
+        [list MHB p $size(w_boost) $size(w_boost) VDD HOLD VDD VDD]]
     set n [list \
         [list MON n $size(w_down) $size(l_switch) TSD_N HOT VSS VSS] \
         [list MHIN n $size(w_switch) $size(l_switch) HOTB HOT VSS VSS] \
@@ -169,8 +172,10 @@ proc core::dip_rows {} {
     set p [list [list MDIPP p $size(w_switch) $size(l_switch) DIP VDD STORED STORED]]
     set n [list \
         [list MSTD n $size(w_switch) $size(l_switch) VDD VDD STORED VSS] \
-        [list MCST n $size(w_store) $size(l_store) VSS STORED VSS VSS] \
-        [list MDIPN n $size(w_switch) $size(l_switch) DIP VDD VSS VSS] \
+        [list MCST_0 n $size(w_store) $size(l_store) VSS STORED VSS VSS] \
+        [list MCST_1 n $size(w_store) $size(l_store) VSS STORED VSS VSS] \
+        [list MCST_2 n $size(w_store) $size(l_store) VSS STORED VSS VSS] \
+        [list MDIPN n $size(w_input_n) $size(l_dip) DIP VDD VSS VSS] \
         [list MRDD n $size(w_switch) $size(l_switch) RDY DIP VSS VSS]]
     return [list $p $n]
 }

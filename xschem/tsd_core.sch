@@ -485,7 +485,7 @@ C {lab_pin.sym} 1800 630 0 1 {name=l192 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 680 0 0 {name=l193 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 730 0 1 {name=l194 sig_type=std_logic lab=STORED}
 C {lab_pin.sym} 1860 680 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 820 0 0 {name=MCST l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 820 0 0 {name=MCST[2:0] l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1800 770 1800 790 {lab=VSS}
 N 1740 820 1760 820 {lab=STORED}
 N 1800 850 1800 870 {lab=VSS}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 2080 630 0 1 {name=l200 sig_type=std_logic lab=STORED}
 C {lab_pin.sym} 2020 680 0 0 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 730 0 1 {name=l202 sig_type=std_logic lab=DIP}
 C {lab_pin.sym} 2140 680 0 1 {name=l203 sig_type=std_logic lab=STORED}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 780 0 0 {name=MDIPN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 780 0 0 {name=MDIPN l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2080 730 2080 750 {lab=DIP}
 N 2020 780 2040 780 {lab=VDD}
 N 2080 810 2080 830 {lab=VSS}
@@ -520,8 +520,22 @@ C {lab_pin.sym} 2080 870 0 1 {name=l207 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 2020 920 0 0 {name=l208 sig_type=std_logic lab=DIP}
 C {lab_pin.sym} 2080 970 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 920 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {stored sits a threshold below vdd and holds when vdd
-falls. below about 1.3 v dip rises and mrdd empties
-rdy, so any dip that can starve the bias lines restarts
-the power-up hold, whether or not the core current stops.
-a 300 mv step within the supply range cannot reach it} 2200 620 0 0 0.25 0.25 {}
+T {stored sits a threshold below vdd and holds on
+300 um2 of gate when vdd falls. mdipn is weak, so
+mdipp raises dip once vdd is a pmos threshold below
+stored, and mrdd empties rdy: a dip that can starve
+the bias lines restarts the power-up hold whether or
+not the core current stops. a 300 mv step within the
+supply range leaves dip below 0.2 v} 2200 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 540 0 0 {name=MHB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 300 490 300 510 {lab=VDD}
+N 240 540 260 540 {lab=HOLD}
+N 300 570 300 590 {lab=VDD}
+N 300 540 360 540 {lab=VDD}
+C {lab_pin.sym} 300 490 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 540 0 0 {name=l212 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 300 590 0 1 {name=l213 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 540 0 1 {name=l214 sig_type=std_logic lab=VDD}
+T {mhb lifts hold with the supply while rdy is empty,
+so the hold acts on the supply's return. mhn holds
+hold down against it once rdy has charged} 400 640 0 0 0.25 0.25 {}

@@ -10,19 +10,23 @@ rises with temperature. A comparator with a PMOS input pair compares the selecte
 the base-emitter voltage of 16 diode-connected npn13G2 units, which falls. When the comparator
 trips, it steers an extra mirror leg into the string, which lifts the compared voltage and sets
 the release below the trip. Because VB is a resistor ratio times dVBE, the sheet resistance of
-rppd drops out of the trip.
+rppd drops out of the trip. Both blocks are drawn, and every figure below is taken from their
+extractions.
 
 ```
- VDD ──┬───────────────┬───────────────────────────────────────────────────┐
-       │ tsd_bias      │ tsd_core (drawn)                                  │
-  EN ──┤ dVBE core     │ VPB, VPC ─► reference leg MP2 ──► E2 ── R1        │
-       │ Q1: 16 units  │             sense leg 2 I2 ──► VB ── rppd string ─┤ tap T1
-       │ Q2: 64 units  │             hysteresis leg ──► T1 (while HOT)     │
-       │ start-up      │             diode leg I2 ───► VA (16 npn13G2)     │
-       │ EN buffer     │ STARTUP ──► power-up hold of HOT                  │
-       │       E2 ◄────┤ RSEL buffer: VB or T1 ─► INP                      │
-       │               │ tsd_comp: INP against VA ─► HOT ─► inverter ─► TSD_N
- VSS ──┴───────────────┴───────────────────────────────────────────────────┘
+ VDD ──┬───────────────────┬────────────────────────────────────────────────────┐
+       │ tsd_bias (drawn)  │ tsd_core (drawn)                                   │
+  EN ──┤ Q1: 16 units      │ mirror row on VPB, VPC:                            │
+       │ Q2: 64 units      │   MP1 x8 ──► X1 ──────────────────────────────┐    │
+       │ one array, common │   MP2 ──► E2 ── R1                            │    │
+       │ centroid          │   sense leg 2 I2 ──► VB ── rppd string ── T1  │    │
+       │ MN1, MN2 ◄── X1 ◄─┼───────────────────────────────────────────────┘    │
+       │ start-up, VPC     │   hysteresis leg ──► T1 while HOT                  │
+       │ EN buffer         │   diode leg I2 ──► VA (16 npn13G2)                 │
+       │  VPB, VPC ───────►│ STARTUP, supply dip ──► power-up hold of HOT       │
+       │  E2 ◄─────────────┤ RSEL buffer: VB or T1 ──► INP                      │
+       │  STARTUP ────────►│ tsd_comp: INP against VA ──► HOT ──► inverter ──► TSD_N
+ VSS ──┴───────────────────┴────────────────────────────────────────────────────┘
 ```
 
 | port | direction | function |
@@ -30,64 +34,74 @@ rppd drops out of the trip.
 | VDD, VSS | supply | 2.7 to 3.6 V |
 | EN | input | high runs the macro; low stops every current, holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
-| TSD_N | output | low while the die is hot; CMOS, rail to rail |
+| TSD_N | output | low while the die is hot; CMOS, rail to rail, up to 2 pF with 1 uA pulled to either rail |
 
 EN and RSEL are 3.3 V CMOS inputs. Each enters a buffer whose first stage switches at 0.51 to
 0.52 VDD over the corners and draws under 0.5 uA with its input at 0.3 or 0.7 VDD, so levels of
 0.3 and 0.7 VDD are read correctly. Each edge may take up to 1 ms from rail to rail. The buffers
 have no hysteresis, so while a slow edge passes the threshold the supply current rises for a
-while, most while EN falls (rows input_edge and input_edge_current). The shutdown current is stated with EN at VSS. With
-EN at 0.3 VDD the two enable stages draw about 0.4 uA, and with EN low the range buffer draws
-nothing whatever the level of RSEL. After EN rises, after a supply ramp with EN tied high,
-or after a supply dropout that stops the bias core, HOT is held low for about 10 us from the
-moment the core runs, while VA and VB settle, so TSD_N reads high until then.
+while, most while EN falls (rows input_edge and input_edge_current). The shutdown current is
+stated with EN at VSS. With EN at 0.3 VDD the two enable stages draw about 0.4 uA, and with EN low
+the range buffer draws nothing whatever the level of RSEL. After EN rises, after a supply ramp
+with EN tied high, or after the supply dips below about 1.3 V, HOT is held low for about 10 us
+from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
+hysteresis switch is driven from HOT inside the core, so a load or a coupling on the TSD_N pin
+cannot move the trip or the release (row load_shift).
 
 ## Results
 
-The extracted-core columns come from `signoff run signoff/tsd.toml` on the committed design, at
-the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv
-(ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates the drawn core's extraction
-(`make extracted`) beside the bias core's schematic. The start-up rows run at -40, 27 and 165 C at
-every corner. The model column comes from bench model in the same run, and the 200-seed row and
-its block shares from `make mc` (doc/corners.rst). The schematic column is the CI run of commit
-e596c41, and `make mc` on that commit for the 200-seed row, when every row simulated the
-schematics. The drawn core's own configuration,
-`signoff run signoff/tsd_core.toml`, gives the rising trip at RSEL low on the extraction as
-125.4, 128.1 and 123.6 C at tt, slow and fast.
+The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit CICOMMIT,
+at the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V),
+fast_lowv (ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates both drawn blocks
+from their extractions (`make extracted`). The start-up rows run at -40, 27 and 165 C at every
+corner. The crossings column comes from `make crossings` (doc/crossings.csv, doc/corners.rst): the
+five corners where process, passives and HBT pull against temperature and supply, and the six
+where rppd and MIM are crossed against npn13G2 at the process, supply and temperature of tt, slow
+and fast. The model column comes from bench model in the CI run, and the 200-seed row and its
+block shares from `make mc` (doc/corners.rst).
 
-| figure | limit | extracted core, tt | extracted core, all corners | schematic, all corners | model, tt / all corners |
+| figure | limit | extracted, tt | extracted, five corners | crossings, eleven corners | model, tt / five corners |
 |---|---|---|---|---|---|
-| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 123.7 to 128.1 C | 125.3 C / 123.6 to 128.0 C |
-| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 144.9 to 148.3 C | 146.2 C / 144.9 to 148.3 C |
-| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | 17.8 to 18.0 C | 18.0 C / 17.9 to 18.0 C |
-| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | 17.0 to 18.0 C | 17.7 C / 17.1 to 18.1 C |
-| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.11 C / 0.85 C | typical only | 1.09 C / 0.84 C at tt | in the 200-seed row |
-| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.22 C / 0.94 C | typical only | 1.32 C / 1.04 C at tt | 1.33 C / 1.05 C, block shares in quadrature over 100 seeds |
-| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | 0.07 to 0.13 C | not applicable |
-| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not simulated | 0.009 C / 0.008 C rms |
-| trips and releases rail to rail, both settings, both directions | yes | yes | yes | yes | not modelled |
-| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 | not modelled |
-| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | 16.5 uA at tt | not modelled |
-| supply current with EN low, 27 C | 0.1 uA at most | 4.1e-5 uA (0.015 uA at 150 C) | typical only | 3.4e-5 uA at tt | not modelled |
-| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.0 us | 9.3 us at most | 8.4 us at most | not modelled |
-| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 8.9 us | 11.6 us at most | 10.3 us at most | not modelled |
-| bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 2.9, 2.6, 0.6 us | 7.9 us at most | 7.8 us at most | not modelled |
-| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -13.3 to -13.0 dB | not modelled |
-| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.77 V | 0.79 V at most | 0.83 V at most | not modelled |
-| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | high | not modelled |
-| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 0.97 of VDD | high, lowest 0.96 of VDD | high, no glitch | not modelled |
-| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 0.95 of VDD | lowest 0.93 of VDD | lowest 1.0 of VDD | not modelled |
-| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | 0 C | not modelled |
-| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.2 uA | typical only | 17.1 uA at tt | not modelled |
-| EN at 0.3 VDD stops the macro | yes | yes | yes | yes | not modelled |
+| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 121.1 to 130.6 C | 125.3 C / 123.6 to 128.0 C |
+| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 142.4 to 150.9 C | 146.2 C / 144.9 to 148.3 C |
+| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
+| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
+| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.29 C / 0.99 C | typical only | not run | in the 200-seed row |
+| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | MCSIGMA | typical only | not run | MCSHARES |
+| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
+| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
+| trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
+| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 at five | not modelled |
+| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
+| supply current with EN low, 27 C | 0.1 uA at most | 8.2e-5 uA | typical only | not run | not modelled |
+| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.2 us | 9.5 us at most | 6.5 us at most, at five | not modelled |
+| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.3 us | 12.1 us at most | 9.9 us at most, at five | not modelled |
+| bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 3.2, 2.9, 0.8 us | 8.0 us at most | 7.0 us at most, at five | not modelled |
+| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -14.0 to -13.0 dB, at five | not modelled |
+| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.76 V | 0.77 V at most | 0.74 V at most, at five | not modelled |
+| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run | not modelled |
+| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 1.0 of VDD | high, lowest 0.99 of VDD | not run | not modelled |
+| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 1.0 of VDD | lowest 0.99 of VDD | not run | not modelled |
+| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run | not modelled |
+| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.2 uA | typical only | not run | not modelled |
+| EN at 0.3 VDD stops the macro | yes | yes | yes | not run | not modelled |
 | 1 ms edges on EN and RSEL: state read, macro stopped by EN | yes | yes | yes | not run | not modelled |
-| highest supply current on those 1 ms edges | 1000 uA at most | 492 uA | 251 to 625 uA | not run | not modelled |
-| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | fast: 122.9 / 142.6 C | not modelled |
+| highest supply current on those 1 ms edges | 1000 uA at most | 498 uA | 298 to 618 uA | not run | not modelled |
+| trip move with 2 pF and 1 uA to either rail on TSD_N, both trips and hystereses | 0.2 C at most | 0 C | 0 C | not run | not modelled |
+| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run | not modelled |
+| trips with Q2's collector leakage four times its own, RSEL low / high | 117 to 133 C / 137 to 153 C | 122.9 / 139.9 C | fast: 121.4 / 139.4 C | not run | not modelled |
 
-Both configurations end SIGNOFF PASS. The main one is of kind models, as locked, and every row
-simulates the extracted core beside the bias core's schematic; the bias core is not drawn. The
-drawn core's own configuration holds DRC, LVS and its trip row on the extracted core.
-`signoff/pending`, which `make test` prints, holds no open item.
+Each doubling of Q2's collector-substrate leakage, which no kit corner varies, lowers the 125 C
+trip by 1.0 to 1.5 C and the 145 C trip by 2.5 to 3.7 C at tt, the second doubling more than the
+first (benches trip, trip_leak and trip_leak4 at tt; 0.7 to 1.5 C and 2.3 to 3.2 C at fast). The
+stretch rows (trips within 5 C) are met at the five locked corners and missed at the crossings,
+where rppd against npn13G2 spreads the 125 C trip over 9.5 C: the untrimmed trip cannot get much
+narrower, because VA moves by VT ln of both spreads, which are independent.
+
+All three configurations end SIGNOFF PASS: the main one, of kind models as locked, and the two
+drawn blocks' own configurations, of kind analog, which hold DRC, LVS and one trip row each on
+their extraction. `signoff/pending`, which `make test` prints, lists only the whole macro drawn as
+one, which is not built yet.
 
 ## Model
 
@@ -118,51 +132,67 @@ no noise in a transient. `make mc` reruns the block runs with the kit's mismatch
 fixed seeds (`model/shares.py`), and a block's share of the trip sigma is the sigma of the
 model's trip with only that block mismatched.
 
-## Drawn core
+## Drawn blocks
 
-tsd_core, with its comparator, is drawn by `layout/tsd_core.tcl`, one Magic script that places
-the kit's devices and wires them with its own short procedures. `make layout` writes
-`build/gds/tsd_core.gds` and adds the EXTBlock layer that Magic leaves off rppd
-(`layout/extblock.py`). The core measures 222.7 by 101.4 um (22,575 um2).
+Both blocks are drawn by short Magic scripts, `layout/tsd_core.tcl` and `layout/tsd_bias.tcl`,
+which place the kit's devices and wire them with the procedures of `layout/draw.tcl` (rectangles,
+vias, pins, straps, tie rings, and rows of MOS devices strapped to channel tracks). `make layout`
+writes `build/gds/tsd_core.gds` and `build/gds/tsd_bias.gds`, and adds to the core the EXTBlock
+layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 310.4 by 122.2 um
+(37,940 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
 
 ![drawn core](doc/tsd_core_layout.png)
 
-| group | arrangement |
+| tsd_core group | arrangement |
 |---|---|
-| PMOS mirror row on VPB | dummy, MT, MPD, MPS, MP2, MPS, MPH, M6, dummy: MP2 at the centroid of the sense units; the cascodes in a second row in the same order |
+| PMOS mirror row on VPB | dummy, MT, MPD, MP1 x4, MPS, MP2, MPS, MP1 x4, MPH, M6, dummy: MP2 at the centroid of the sense units and of MP1's eight, so the 8:1 ratio of the pair's currents lies in one row; the cascodes in a second row in the same order |
 | comparator | input pair and load each split in two and placed ABBA, with dummies, the pair in its own n-well on TAIL |
 | rppd string and R1 | one array of 137 units and 10 dummies in three rows, each group mirrored through the array's centre, T1 taken inside the array |
 | VA array | 16 npn13G2 in a 4 by 4 block inside a substrate tie ring |
+| logic and supply-dip detector | the input buffers, the tap switches, the hold and the output in two rows; the dip inverter in a block of its own, its n-well on STORED |
 | capacitors | CVA beside the VA array, CINP and CRDY over it |
 
-`signoff/tsd_core.toml`, the drawn core's own configuration, holds the kit's DRC, LVS with
-netgen, the extraction and the rising trip at RSEL low with the extracted core beside the bias
-core's schematic. `make rules` measures two of the kit's rules with the project's own scripts
-on the same GDS: LU.b (`layout/check_latchup.py`) and the wide-metal spacing
-(`layout/check_wide_metal.py`). The planted fault `tests/faults/layout_tap_one_unit_low.patch`
-draws T1 one unit low and is caught by LVS.
+![drawn bias core](doc/tsd_bias_layout.png)
+
+| tsd_bias group | arrangement |
+|---|---|
+| Q1 and Q2 | one array of 10 by 8 npn13G2 units inside a ring of 40 dummy units (collector, base and emitter on VSS); Q1's 16 units in four 2 by 2 groups placed symmetrically about the centre, Q2's 64 round them |
+| substrate ties | each unit's P+ ring contacted and joined on Metal1 into one VSS grid with a Metal2 frame |
+| E2, VBN, C2 | one Metal3 track of each per row, joined by Metal4 spines on the array's centre line and taken out from its centre |
+| MN1 and MN2 | one row: dummy, MN1 x4, MN2, MN1 x4, dummy |
+| VPC bias, start-up, shutdown switches, EN buffer | PMOS rows over NMOS rows beside the array, every MOS in its own guard ring |
+| capacitors | CDB above CDC, beside the rows |
+
+Each drawn block has its own configuration of kind analog: `signoff/tsd_core.toml` holds the
+kit's DRC, LVS with netgen and the rising trip at RSEL low on the extracted core beside the bias
+core's schematic, and `signoff/tsd_bias.toml` the same checks and the rising trip at RSEL high on
+the extracted bias core beside the extracted core. `make rules` measures two of the kit's rules
+with the project's own scripts on both GDS files: LU.b (`layout/check_latchup.py`) and the
+wide-metal spacing (`layout/check_wide_metal.py`). The planted fault
+`tests/faults/layout_tap_one_unit_low.patch` draws T1 one unit low and is caught by LVS.
 
 ## Use
 
 Two commands do the set-up and the checks on a fresh machine:
 
 ```
-make typ     # netlists the schematics, draws and extracts the core, then the sweep at the typical corner
-make test    # draws the core, unit tests and rule scripts, signoff run on every configuration, the open items
+make typ     # netlists the schematics, draws and extracts both blocks, then the sweep at the typical corner
+make test    # draws both blocks, unit tests and rule scripts, signoff run on every configuration, the open items
 ```
 
 `make corners CORNER=slow` repeats the sweep at one corner (tt, slow, fast, fast_lowv,
 slow_highv). `make model` runs bench model at tt, or at `CORNER=`, and prints the model's trips,
 releases, hysteresis, noise estimate and its error against the transistors. `make mc` runs bench
-trip on the extracted core over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
+trip on both extractions over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
 95 % interval and the extreme samples, then each block's share of the sigma from the model; both
 records are written to `doc/mc/`. `make datasheet` writes `doc/datasheet.md` and its plots from
-the last sign-off runs (it starts them where `build/` has none), the model's records and
-`doc/mc/`. `make extracted` writes the netlist that every row simulates, `build/pex/tsd_core.spice`:
-signoff's extraction of the drawn core with the schematic's selft=0 added to each npn13G2 unit
-(`layout/selft.py`). `make pex` writes it and runs bench trip on it at tt. `make crossings` runs the
-benches at the crossings of the ranges (doc/corners.rst), and `make gummel` records the unit
-npn13G2 Gummel run.
+the last sign-off runs (it starts them where `build/` has none), the model's records,
+`doc/mc/` and `doc/crossings.csv`. `make extracted` writes the netlists that every row simulates,
+`build/pex/tsd_core.spice` and `build/pex/tsd_bias.spice`: signoff's extraction of each drawn
+block with the schematic's selft=0 added to each npn13G2 unit and the shorted dummy units left
+out (`layout/selft.py`). `make pex` writes them and runs bench trip on them at tt. `make
+crossings` runs the benches at the crossings of the ranges and writes `doc/crossings.csv`
+(doc/corners.rst), and `make gummel` records the unit npn13G2 Gummel run.
 
 ## Tools
 
@@ -170,7 +200,7 @@ npn13G2 Gummel run.
 |---|---|
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, xschem symbols, Magic generators and npn13G2 cell |
 | xschem 3.4 | netlists the schematics under `xschem/` |
-| Magic 8.3 | draws the core from `layout/tsd_core.tcl` |
+| Magic 8.3 | draws both blocks from `layout/tsd_core.tcl` and `layout/tsd_bias.tcl` |
 | ngspice 45 | every bench |
 | signoff | the project's sign-off: `signoff run signoff/tsd.toml`; only a last line of SIGNOFF PASS is signed off |
 | Python 3 with numpy, scipy, matplotlib, pytest and klayout | measurement scripts under `meas/`, the model under `model/`, the datasheet and its plots, the layout's EXTBlock step and rule scripts, and their tests |
@@ -184,10 +214,10 @@ npn13G2 Gummel run.
 |---|---|
 | `xschem/` | tsd_bias, tsd_comp and tsd_core schematics and symbols |
 | `netlist/tsd_top.spice` | the top level, written by hand |
-| `benches/` | ngspice decks: sweep, trip, trip_leak, step, idd, startup, startup_band, input_edge, gummel; the crossings configuration |
-| `meas/` | the measurement scripts that the benches call, and the bias-loop bench |
+| `benches/` | ngspice decks: sweep, trip, trip_leak, trip_leak4, load, step, idd, startup, startup_band, input_edge, gummel; the crossings configuration |
+| `meas/` | the measurement scripts that the benches call, the netlist reader, the bias-loop bench and the crossings record |
 | `model/` | the trip model, its block runs, bench model and the mismatch shares |
-| `layout/` | the core's Magic script, the EXTBlock step, the selft=0 step of the extraction and the rule scripts |
-| `signoff/` | the configurations of the macro and of the drawn core, their locked limits and the open items (`pending`) |
-| `doc/` | design notes, the design review, corners and mismatch, the datasheet with its generator and plots, the mismatch records (`doc/mc/`), the picture of the drawn core and its generator |
+| `layout/` | the blocks' Magic scripts and their shared drawing procedures, the EXTBlock step, the extraction step and the rule scripts |
+| `signoff/` | the configurations of the macro and of the two drawn blocks, the locked limits and the open items (`pending`) |
+| `doc/` | design notes, the design review, corners and mismatch, the datasheet with its generator and plots, the mismatch and crossings records (`doc/mc/`, `doc/crossings.csv`), the pictures of the drawn blocks and their generator |
 | `tests/` | unit tests of the measurement scripts, their inputs and the planted faults |
