@@ -362,12 +362,15 @@ Cause
 
 Fix
    A supply-dip detector in tsd_core restarts the hold from the supply itself. MSTD charges
-   STORED to a threshold below VDD and MCST holds it. When VDD falls more than a PMOS
-   threshold below STORED (about 1.3 V at 125 C), the inverter MDIPP and MDIPN, supplied from
-   STORED, raises DIP and MRDD empties RDY. The dip rows then read 0.99 of VDD or more at
-   slow, fast_lowv and fast, and the supply steps still gave no glitch (bench startup_band and
-   step at those corners, both blocks extracted). MDIPP's n-well sits on STORED, so it is drawn
-   in a block of its own.
+   STORED to a threshold below VDD, and three 10/10 um gates (MCST) hold it when VDD falls.
+   When VDD drops more than a PMOS threshold below STORED, the inverter MDIPP and MDIPN, supplied
+   from STORED, raises DIP and MRDD empties RDY. MDIPN is weak (0.5/10 um), because with a
+   strong one both devices conducted during a dip to 0.5 V and drained STORED before DIP could
+   rise (design review, RD-1). MHB, a 4/4 um PMOS gate from HOLD to VDD, lifts HOLD with the
+   supply's return while RDY is empty, so the hold acts before HOT can rise (RD-2). With dips to
+   0.25, 0.5 and 0.75 V for 0.5 and 1 us, row brownout_shallow reads 1.0 of VDD at the lowest at
+   every corner, and the supply steps still give no glitch (benches startup_band and step, both
+   blocks extracted). MDIPP's n-well sits on STORED, so it is drawn in a block of its own.
 
 Dummy units slowed every sweep
 ------------------------------

@@ -386,6 +386,142 @@ startup_band left TSD_N at 0.98 and 0.96 of VDD at its lowest at slow and slow_h
 extracted core; RSEL toggled with 10 ns edges at 100 to 150 C never moved TSD_N by more than
 0.001 of VDD; MCH slows the comparator by about 1 %.
 
+Review of the landed macro
+--------------------------
+
+The landed macro, with the core drawn and the bias core still a schematic, was read as at a
+design review: netlists, benches, the core's layout script and picture, the extraction step and
+the sign-off runs. The findings below were repaired before the bias core was drawn, because the
+repairs move devices that its layout draws. R11-9 comes from the review of the plan for the
+drawn bias core and applies to every configuration that simulates a drawn block. The status
+figures are from the CI run of commit 22bf94a (signoff run of all three configurations, both
+blocks extracted) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R11-1
+     - tt, 200 seeds: the Q1:Q2 pair carried 1.11 C of the 1.22 C trip sigma, but tsd_bias had
+       no layout, and MP1:MP2, the 8:1 ratio that sets the pair's current density, crossed from
+       tsd_bias into tsd_core, where no layout could interdigitate it.
+     - the largest error source undrawn; a gradient no run sees
+     - MP1 and MPC1 moved into the core's mirror row, four units on each side of MP2 and the
+       sense units, so the 8:1 ratio lies in one row (port X1 to tsd_bias). tsd_bias is drawn
+       by layout/tsd_bias.tcl: Q1 in four 2 by 2 groups placed symmetrically in a 10 by 8 array
+       with Q2, a ring of 40 dummy units, ties on every unit's ring, E2, VBN and C2 on
+       symmetric tracks, MN1 and MN2 interdigitated with dummies.
+     - tsd_bias's configuration (row trip_145_bias); every row of signoff/tsd.toml on both
+       extractions; make mc's shares
+     - met: trip_145_bias 146.1, 148.4 and 144.9 C at tt, slow and fast; DRC clean, LVS match.
+       200 seeds give 1.32 C and 1.03 C, the pair's share 1.26 C and 0.96 C (make mc,
+       doc/corners.rst)
+   * - R11-2
+     - res wcs with hbt bcs, and the reverse, at tt and slow: trips 121.1 and 142.4 C, and up to
+       130.6 and 150.9 C. rppd sets VA's current and npn13G2 its IS, and the kit draws them
+       apart, while every locked corner pairs wcs with wcs.
+     - the untrimmed window is wider than the locked corners show
+     - none in the circuit: VA moves by VT ln of two independent spreads, which only a trim
+       removes. make crossings adds bench trip at the six crossed corners (tt, slow and fast
+       process, supply and temperature, each crossing both ways), and the datasheet gives the
+       window over both sets.
+     - make crossings (doc/crossings.csv, doc/corners.rst); datasheet trip window
+     - recorded: 121.1 to 130.6 C and 142.4 to 150.9 C over the eleven crossings, against
+       123.7 to 128.1 C and 144.9 to 148.3 C over the five locked corners. The stretch rows are
+       met at the locked corners and would be missed at the crossings
+   * - R11-3
+     - tt and fast, Q2's collector-substrate leakage doubled and quadrupled: the 145 C trip
+       falls by about 3 C a doubling. No kit corner varies that leakage.
+     - the 145 C margin rests on an extrapolated leakage
+     - bench trip_leak4 beside trip_leak, with 192 extra collector junctions on Q2's collector
+       through an ammeter that proves the connection; the datasheet states the move per
+       doubling
+     - project rows trip_125_leakage4 and trip_145_leakage4 at tt and fast
+     - met: 122.9 / 139.9 C at tt and 121.4 / 139.4 C at fast at four times; per doubling the
+       125 C trip moves 0.7 to 1.5 C and the 145 C trip 2.3 to 3.7 C
+   * - R11-4
+     - MPHS, the hysteresis switch, was gated by the TSD_N pin, so the pin's load, leakage or a
+       coupling from the board entered the hysteresis loop. The benches loaded TSD_N with
+       100 fF only.
+     - the hysteresis depended on what the integrator hangs on the pin
+     - MHIP and MHIN, an inverter of HOT inside the core, drive MPHS. The datasheet allows up
+       to 2 pF with 1 uA pulled to either rail, and every bench loads TSD_N with 2 pF.
+     - project row load_shift (bench load: both trips and both hystereses unloaded and with
+       1 uA to VDD and to VSS on a 0.1 C grid)
+     - met: 0 C of shift at every corner
+   * - R11-9
+     - signoff's raw extraction gives every npn13G2 its self-heating node back (80 units in
+       tsd_bias), and with the 16 VA units alone so the main sweep lost 9 of 30 samples at
+       slow.
+     - rows of the drawn blocks give no figure
+     - every configuration that simulates a drawn block points extracted at build/pex/CELL.spice,
+       signoff's extraction with selft=0 restored by layout/selft.py, which also leaves out the
+       shorted dummy units
+     - rows trip_125_core and trip_145_bias at their three corners; every row of
+       signoff/tsd.toml
+     - met: no run lost a figure
+
+Review of the supply-dip detector
+---------------------------------
+
+With both blocks extracted, row brownout_shallow failed at slow and fast_lowv (doc/design_notes.rst,
+"False pulse after a shallow dip with the bias core drawn"), and a supply-dip detector was added
+to the core. It changes how the power-up hold starts, so it was broken by a reader with no part in
+it, with dips, steps and ramps on the extracted blocks at the worst corners. Three cases failed,
+and the repairs were run through the same cases again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - RD-1
+     - ff, 2.7 V, 120.5 C, a 1 us dip to 0.5 V (and ss, 125.5 C, to 0.6 V): while VDD stayed
+       above MDIPN's threshold both devices of the dip inverter conducted and drained STORED
+       from 2.16 to 0.76 V, so the detector did not fire, the hold did not restart, and TSD_N
+       read 0.024 and 0.015 of VDD after the return.
+     - a false pulse after a dip below the operating range
+     - STORED held on 300 um2 of gate (three 10/10 um devices) and MDIPN made weak (0.5/10 um),
+       so MDIPP raises DIP once VDD is a PMOS threshold below STORED
+     - project row brownout_shallow, now with dips to 0.25, 0.5 and 0.75 V for 0.5 and 1 us
+     - met: 1.0 of VDD at the lowest at every corner; the same 0.5, 0.6 and 0.75 V dips read 0.99
+       to 1.0 of VDD (transients on the extracted blocks)
+   * - RD-2
+     - ff, 2.7 V, 27 C, a 1 us dip to 0.5 V: the detector emptied RDY, but HOLD charges only
+       through MHP (0.5/40 um) and the return edge kicked it to -0.29 V, so HOT rose first and
+       TSD_N read 0.034 of VDD for 70 ns.
+     - a short false pulse after a dip below the operating range
+     - MHB, a 4/4 um PMOS gate from HOLD to VDD, lifts HOLD with the supply's return while RDY
+       is empty; MHN holds HOLD down against it once RDY has charged
+     - project row brownout_shallow
+     - met: 1.0 of VDD at the lowest (transients on the extracted blocks, and the row)
+   * - RD-3
+     - the dip measurement started at 41.3 us for both widths, 0.6 us after the 0.5 us dip's
+       return, so a pulse at 40.81 us (fast_lowv, 0.5 V, 0.5 us) went unseen
+     - the bench said more than was so
+     - each dip is judged from 0.1 us after its own return, as the dropout is
+     - project row brownout_shallow
+     - met: 1.0 of VDD at the lowest at every corner
+
+The other cases held: 300 mV steps with 1 ns edges at ff and ss from -40 to 165 C, in the
+tripped state and with STORED at its long-term level 0.6 V below a 3.6 V supply, left DIP below
+0.13 V and TSD_N unchanged; a fast drop from 3.6 to 2.7 V, outside the specified steps, left DIP
+below 0.01 V; 1 ms ramps down to 0 to 1 V and back kept TSD_N at VDD wherever VDD was above
+1 V; the start-up rows and the shutdown current stayed within their limits (TSD_N valid 9.8 and
+12.5 us after a ramp and after EN at the worst corner, 5.4e-4 uA with EN low at tt); DRC, LVS and
+the project's rule scripts passed on the core with the detector.
+
 Unit Gummel run (DR11)
 ----------------------
 

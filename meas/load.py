@@ -1,6 +1,5 @@
 """Rising trips and hysteresis with TSD_N unloaded and pulled to either rail, from the sweeps of
 benches/load.spice."""
-import os
 import sys
 from pathlib import Path
 
@@ -75,18 +74,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("load: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder)
-    except (WaveError, sweep.StateError, KeyError, IndexError) as error:
-        print(f"load: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return sweep.post("load", figures, argv)
 
 
 if __name__ == "__main__":

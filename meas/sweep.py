@@ -153,19 +153,25 @@ def figures(folder):
     return result
 
 
-def main(argv):
+def post(name, measure, argv):
+    """A post script's run: the folder from argv or SIGNOFF_DIR, measure(folder), and its figures
+    printed as name = value."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("sweep: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        print(f"{name}: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
         return 2
     try:
-        result = figures(folder)
+        result = measure(folder)
     except (WaveError, StateError, KeyError, IndexError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.3f}" if isinstance(value, float) else f"{figure} = {value}")
     return 0
+
+
+def main(argv):
+    return post("sweep", figures, argv)
 
 
 if __name__ == "__main__":

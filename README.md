@@ -50,7 +50,7 @@ cannot move the trip or the release (row load_shift).
 
 ## Results
 
-The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit CICOMMIT,
+The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit 22bf94a,
 at the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V),
 fast_lowv (ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates both drawn blocks
 from their extractions (`make extracted`). The start-up rows run at -40, 27 and 165 C at every
@@ -66,27 +66,27 @@ block shares from `make mc` (doc/corners.rst).
 | rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 142.4 to 150.9 C | 146.2 C / 144.9 to 148.3 C |
 | hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
 | hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
-| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.29 C / 0.99 C | typical only | not run | in the 200-seed row |
+| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.29 C / 1.01 C | typical only | not run | in the 200-seed row |
 | trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | MCSIGMA | typical only | not run | MCSHARES |
 | model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
 | trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
 | trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
 | glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 at five | not modelled |
 | supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
-| supply current with EN low, 27 C | 0.1 uA at most | 8.2e-5 uA | typical only | not run | not modelled |
-| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.2 us | 9.5 us at most | 6.5 us at most, at five | not modelled |
-| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.3 us | 12.1 us at most | 9.9 us at most, at five | not modelled |
+| supply current with EN low, 27 C | 0.1 uA at most | 5.4e-4 uA | typical only | not run | not modelled |
+| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.5 us | 9.8 us at most | 6.5 us at most, at five | not modelled |
+| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.6 us | 12.5 us at most | 9.9 us at most, at five | not modelled |
 | bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 3.2, 2.9, 0.8 us | 8.0 us at most | 7.0 us at most, at five | not modelled |
 | bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -14.0 to -13.0 dB, at five | not modelled |
 | npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.76 V | 0.77 V at most | 0.74 V at most, at five | not modelled |
 | TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run | not modelled |
-| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 1.0 of VDD | high, lowest 0.99 of VDD | not run | not modelled |
-| TSD_N after dips to 0.25 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 1.0 of VDD | lowest 0.99 of VDD | not run | not modelled |
+| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 1.0 of VDD | high, lowest 1.0 of VDD | not run | not modelled |
+| TSD_N after dips to 0.25, 0.5 and 0.75 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 1.0 of VDD | lowest 1.0 of VDD | not run | not modelled |
 | trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run | not modelled |
 | supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.2 uA | typical only | not run | not modelled |
 | EN at 0.3 VDD stops the macro | yes | yes | yes | not run | not modelled |
 | 1 ms edges on EN and RSEL: state read, macro stopped by EN | yes | yes | yes | not run | not modelled |
-| highest supply current on those 1 ms edges | 1000 uA at most | 498 uA | 298 to 618 uA | not run | not modelled |
+| highest supply current on those 1 ms edges | 1000 uA at most | 498 uA | 298 to 619 uA | not run | not modelled |
 | trip move with 2 pF and 1 uA to either rail on TSD_N, both trips and hystereses | 0.2 C at most | 0 C | 0 C | not run | not modelled |
 | trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run | not modelled |
 | trips with Q2's collector leakage four times its own, RSEL low / high | 117 to 133 C / 137 to 153 C | 122.9 / 139.9 C | fast: 121.4 / 139.4 C | not run | not modelled |
