@@ -17,11 +17,11 @@ against the passives and the HBT: the bias core with benches bias_loop and start
 with its comparator with benches trip and step. Bench trip ran at six more, where rppd and the MIM
 take one extreme and npn13G2 the other (res and cap wcs with hbt bcs, and the reverse), each at
 the MOS corner, supply and temperature of tt, slow and fast. The PDK varies rppd and npn13G2
-independently, so such a pair is a legal corner. ``make crossings J=2`` ran ``signoff run
+independently, so such a pair is a legal corner. ``make crossings J=8`` ran ``signoff run
 benches/crossings.toml`` (a configuration outside signoff/, so CI does not run it) on both blocks
 extracted, as signoff/tsd.toml simulates them (selft=0 on each npn13G2 unit, the shorted dummy
 units left out), and wrote every corner's figures to ``doc/crossings.csv``. That run, on the
-design as committed, ended SIGNOFF PASS, and every figure in the table comes from it (run folder
+circuit of commit 22bf94a, ended SIGNOFF PASS, and every figure in the table comes from it (run folder
 build/signoff/crossings, tsd_bias and tsd_core extracted). The trip sweeps step 0.25 C, and the
 record keeps the figures as printed.
 
@@ -53,7 +53,7 @@ record keeps the figures as printed.
      - 128.1 C / 148.4 C
      - -14.0 dB
      - 3.1 us
-     - 6.5 / 9.9 us
+     - 6.8 / 10.3 us
      - 0
      - 0.46 / 0.54 V
    * - tt, 3.3 V, 27 C, passives and HBT bcs
@@ -132,19 +132,17 @@ corners of the specification only.
 Mismatch
 --------
 
-The sigma rows of the specification take 30 fixed seeds of bench sweep at tt, with the extracted
-core beside the bias core's schematic (seeds 1 to 30, every sample's mismatch drawn by the kit's
-models). The sign-off run of the committed design gave a trip sigma of 1.11 C at RSEL low and
-0.85 C at RSEL high, against 1.09 C and 0.84 C on the schematics and the 1.55 C and 1.07 C of the
-first cut. With 30 samples the 95 % interval of a sigma runs from 0.80 to 1.34 times the
-estimate, so the upper bounds are 1.49 C and 1.14 C, both under the 2 C limit.
+The sigma rows of the specification take 30 fixed seeds of bench sweep at tt, with both blocks
+extracted (seeds 1 to 30, every sample's mismatch drawn by the kit's models). The CI run of
+commit 22bf94a gave a trip sigma of 1.29 C at RSEL low and 1.01 C at RSEL high. With 30 samples
+the 95 % interval of a sigma runs from 0.80 to 1.34 times the estimate, so the upper bounds are
+1.73 C and 1.36 C, both under the 2 C limit.
 
-``make mc`` runs bench trip over 200 fixed seeds at tt, with the extracted core beside the bias
-core's schematic, and prints the mean, the sigma with its 95 % interval (chi-square) and the
-lowest and highest sample of each setting. All 200 samples gave a trip. The per-seed trips are
-kept in ``doc/mc/trip_tt.csv``. The same run on the schematics gave sigmas of 1.32 C and 1.04 C
-(95 % intervals 1.20 to 1.46 C and 0.94 to 1.15 C): the two draw the same seeds on devices in a
-different order, so their samples differ, and their intervals overlap.
+``make mc`` runs bench trip over 200 fixed seeds at tt, with both blocks extracted, and prints the
+mean, the sigma with its 95 % interval (chi-square) and the lowest and highest sample of each
+setting. All 200 samples gave a trip. The per-seed trips are kept in ``doc/mc/trip_tt.csv``. The
+table gives the run on the circuit of commit 22bf94a (``make mc J=8``, runs in
+build/signoff/tsd.sim.trip/spec/trip).
 
 .. list-table::
    :header-rows: 1
@@ -156,24 +154,32 @@ different order, so their samples differ, and their intervals overlap.
      - lowest (seed)
      - highest (seed)
    * - RSEL low
-     - 125.23 C
-     - 1.22 C
-     - 1.11 to 1.36 C
-     - 121.88 C (140)
-     - 128.38 C (131)
+     - 125.26 C
+     - 1.40 C
+     - 1.28 to 1.56 C
+     - 121.62 C (81)
+     - 129.62 C (144)
    * - RSEL high
-     - 146.13 C
-     - 0.94 C
-     - 0.86 to 1.05 C
-     - 143.62 C (140)
-     - 148.62 C (131)
+     - 146.16 C
+     - 1.09 C
+     - 0.99 to 1.21 C
+     - 143.38 C (81)
+     - 149.38 C (144)
+
+The same seeds gave 1.22 C and 0.94 C with the core extracted beside the bias core's schematic,
+and 1.32 C and 1.03 C with both blocks extracted before the supply-dip detector was drawn. The kit
+draws each instance's mismatch in netlist order, so every netlist that adds, drops or reorders
+devices draws different samples from the same seeds. The three intervals at RSEL low (1.11 to
+1.36 C, 1.20 to 1.46 C and 1.28 to 1.56 C) overlap, and the drift lies mostly in the pair's
+share, which the model puts at 1.11 C on the older netlists and 1.27 C here.
 
 The same recipe then reruns the model's block runs with the kit's mismatch sections over seeds 1
 to 100, each block with its own seeds (``python3 -m model.shares``, kept in
 ``doc/mc/shares.csv``). A block's share is the sigma of the model's trip with only that block
-mismatched. The shares add in quadrature to 9 % and 11 % above the transistors' 200-seed sigma,
-about one standard error of the difference (a sigma from 100 seeds is known to about 7 %, from
-200 to about 5 %), and the bias core's pair dominates.
+mismatched. The bias block's run holds tsd_bias and the core's reference mirror, so the pair's
+share includes MN1:MN2 and MP1:MP2 beside Q1:Q2. The shares add in quadrature to 3 % and 4 %
+above the transistors' 200-seed sigma, well within the standard error of the difference (a sigma
+from 100 seeds is known to about 7 %, from 200 to about 5 %), and the pair dominates.
 
 .. list-table::
    :header-rows: 1
@@ -182,29 +188,28 @@ about one standard error of the difference (a sigma from 100 seeds is known to a
      - share, RSEL low
      - share, RSEL high
    * - dVBE pair (bias core)
-     - 1.11 C
-     - 0.85 C
+     - 1.27 C
+     - 0.97 C
    * - comparator offset
-     - 0.53 C
-     - 0.45 C
+     - 0.47 C
+     - 0.40 C
    * - mirror ratio (sense and hysteresis legs against MP2)
-     - 0.41 C
-     - 0.30 C
+     - 0.39 C
+     - 0.28 C
    * - VA array
      - 0.29 C
      - 0.26 C
    * - string ratio
-     - 0.15 C
-     - 0.12 C
+     - 0.16 C
+     - 0.14 C
    * - all blocks in quadrature
-     - 1.33 C
-     - 1.05 C
+     - 1.45 C
+     - 1.13 C
    * - model, all blocks mismatched together
-     - 1.30 C
-     - 1.03 C
+     - 1.44 C
+     - 1.12 C
    * - transistors, 200 seeds
-     - 1.22 C
-     - 0.94 C
+     - 1.40 C
+     - 1.09 C
 
-Both sigmas lie under the 1.8 C at which the dominant array would have been enlarged. Both
-records and the shares came from one run of ``make mc J=8`` on the design as committed.
+Both sigmas lie under the 2 C limit.

@@ -420,8 +420,8 @@ blocks extracted) unless stated.
      - tsd_bias's configuration (row trip_145_bias); every row of signoff/tsd.toml on both
        extractions; make mc's shares
      - met: trip_145_bias 146.1, 148.4 and 144.9 C at tt, slow and fast; DRC clean, LVS match.
-       200 seeds give 1.32 C and 1.03 C, the pair's share 1.26 C and 0.96 C (make mc,
-       doc/corners.rst)
+       200 seeds give 1.40 C and 1.09 C, the pair's share 1.27 C and 0.97 C (make mc on the circuit
+       of commit 22bf94a, doc/corners.rst)
    * - R11-2
      - res wcs with hbt bcs, and the reverse, at tt and slow: trips 121.1 and 142.4 C, and up to
        130.6 and 150.9 C. rppd sets VA's current and npn13G2 its IS, and the kit draws them

@@ -67,15 +67,15 @@ block shares from `make mc` (doc/corners.rst).
 | hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
 | hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
 | trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.29 C / 1.01 C | typical only | not run | in the 200-seed row |
-| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | MCSIGMA | typical only | not run | MCSHARES |
+| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.40 C / 1.09 C | typical only | not run | 1.45 C / 1.13 C, block shares in quadrature over 100 seeds |
 | model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
 | trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
 | trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
 | glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 at five | not modelled |
 | supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
 | supply current with EN low, 27 C | 0.1 uA at most | 5.4e-4 uA | typical only | not run | not modelled |
-| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.5 us | 9.8 us at most | 6.5 us at most, at five | not modelled |
-| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.6 us | 12.5 us at most | 9.9 us at most, at five | not modelled |
+| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.5 us | 9.8 us at most | 6.8 us at most, at five | not modelled |
+| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.6 us | 12.5 us at most | 10.3 us at most, at five | not modelled |
 | bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 3.2, 2.9, 0.8 us | 8.0 us at most | 7.0 us at most, at five | not modelled |
 | bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -14.0 to -13.0 dB, at five | not modelled |
 | npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.76 V | 0.77 V at most | 0.74 V at most, at five | not modelled |

@@ -42,13 +42,13 @@ The last run of `signoff run signoff/tsd.toml` ended SIGNOFF PASS, that of `sign
 | Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 148.3 C | 144.9 to 148.3 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
 | Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 18 C | 17.8 to 18 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 17 C | 17 to 18 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
-| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.292 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
-| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 0.98951 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
-| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.534 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
-| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 8.1737e-05 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
-| TSD_N valid after a 10 us supply ramp | 20 us at most | 9.501 us | 0 to 9.501 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
-| TSD_N valid after EN rises | 20 us at most | 12.076 us | 0 to 12.076 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
-| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.99 us | 0.788 to 7.99 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=-40 | met |
+| Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.2941 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
+| Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 1.0136 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, sigma of 30 samples | met |
+| Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.538 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 0.00053697 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| TSD_N valid after a 10 us supply ramp | 20 us at most | 9.841 us | 0 to 9.841 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
+| TSD_N valid after EN rises | 20 us at most | 12.461 us | 0 to 12.461 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=165 | met |
+| Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 7.975 us | 0.794 to 7.975 us over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow, temp=-40 | met |
 
 ![Trip and release at each corner](datasheet_corners.png)
 
@@ -113,13 +113,13 @@ No corner of the PDK varies the collector-substrate saturation current of npn13G
 | TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, temp=165 | met |
 | Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.982 dB | -13.278 to -12.982 dB over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
 | Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.7699 V | 0.4505 to 0.7699 V over 15 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv, temp=-40 | met |
-| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.55679 V | 0.5389 to 0.55679 V over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv | met |
+| Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.55666 V | 0.53898 to 0.55666 V over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv | met |
 | Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.0929 C |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | With 1 ms edges, TSD_N reads its state after EN rises and through RSEL rising and falling, and EN falling stops the macro | yes | yes | yes in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, edge=1m | met |
-| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 618.83 uA | 298.5 to 618.83 uA over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met |
+| Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 618.92 uA | 298.3 to 618.92 uA over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow_highv, edge=1m | met |
 | Largest move of a rising trip or a hysteresis, either RSEL setting, with 2 pF and 1 uA pulled to VDD or to VSS on TSD_N against none | 0.2 C at most | 0 C | 0 C in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt, en_check=1 | met |
-| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.158 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
+| Supply current at 27 C and 3.3 V with EN and RSEL at 0.7 VDD | 20 uA at most | 17.162 uA |  | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 122.88 C | 122.88 to 124.38 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
 | Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 142.62 C | 142.62 to 143.62 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
@@ -127,8 +127,8 @@ No corner of the PDK varies the collector-substrate saturation current of npn13G
 | Rising trip, RSEL=1, with Q2's collector-substrate leakage four times its own | 137 to 153 C | 139.38 C | 139.38 to 139.88 C over 2 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast | met |
 | TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
-| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 0.99004 of VDD | 0.99004 to 0.99999 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
-| Lowest TSD_N over VDD after supply dips to 0.25 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 0.99241 of VDD | 0.99241 to 1 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 0.99998 of VDD | 0.99998 to 0.99999 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
+| Lowest TSD_N over VDD from 0.1 us after the supply returns from dips to 0.25, 0.5 and 0.75 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 0.99998 of VDD | 0.99998 to 0.99999 of VDD over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner slow | met |
 | Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV in all 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner tt | met |
 | Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1332 C | 0.0709 to 0.1332 C over 5 runs | tsd_bias and tsd_core extracted | signoff run signoff/tsd.toml, corner fast_lowv | met |
@@ -181,25 +181,25 @@ The npn13G2 model card is stated for -40 to 125 C and a VBE of 0.65 to 0.96 V. T
 
 ## Mismatch
 
-The rising trip was simulated over 200 fixed mismatch seeds at tt on the extracted core netlists (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, extracted core netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
+The rising trip was simulated over 200 fixed mismatch seeds at tt on the tsd_bias and tsd_core extracted netlists (generated by make mc (python3 -m meas.mc): bench trip, corner tt, 200 fixed mismatch seeds, tsd_bias and tsd_core extracted netlists, runs in build/signoff/tsd.sim.trip/spec/trip). The 95 % interval of the sigma is the chi-square interval with n - 1 degrees of freedom, in the Wilson-Hilferty approximation. The limit on the sigma applies at tt.
 
 | RSEL | samples | mean (C) | sigma (C) | sigma, 95 % interval (C) | lowest (C) | highest (C) | limit on sigma |
 |---|---|---|---|---|---|---|---|
-| 0 | 200 | 125.23 | 1.22 | 1.11 to 1.36 | 121.88 | 128.38 | 2 C at most |
-| 1 | 200 | 146.13 | 0.94 | 0.86 to 1.05 | 143.62 | 148.62 | 2 C at most |
+| 0 | 200 | 125.26 | 1.40 | 1.28 to 1.56 | 121.62 | 129.62 | 2 C at most |
+| 1 | 200 | 146.16 | 1.09 | 0.99 to 1.21 | 143.38 | 149.38 | 2 C at most |
 
-Each block's share of the trip sigma comes from the model with only that block mismatched (generated by make mc (python3 -m model.shares): model block runs of build/signoff/tsd.sim.model/spec/model/tt, seeds 1 to 100, offset by 100000 for each block, at tt, extracted core netlists). The last line is the sigma of the transistors over the 200 seeds.
+Each block's share of the trip sigma comes from the model with only that block mismatched (generated by make mc (python3 -m model.shares): model block runs of build/signoff/tsd.sim.model/spec/model/tt, seeds 1 to 100, offset by 100000 for each block, at tt, tsd_bias and tsd_core extracted netlists). The last line is the sigma of the transistors over the 200 seeds.
 
 | block | share, RSEL low (C) | share, RSEL high (C) | source |
 |---|---|---|---|
-| dVBE pair, Q1 and Q2 | 1.11 | 0.85 | model |
-| PMOS mirror ratio | 0.41 | 0.30 | model |
-| rppd string ratio | 0.15 | 0.12 | model |
+| dVBE pair, Q1 and Q2 | 1.27 | 0.97 | model |
+| PMOS mirror ratio | 0.39 | 0.28 | model |
+| rppd string ratio | 0.16 | 0.14 | model |
 | VA array | 0.29 | 0.26 | model |
-| comparator offset | 0.53 | 0.45 | model |
-| model, all blocks | 1.30 | 1.03 | model |
-| blocks in quadrature | 1.33 | 1.05 | model |
-| transistors, 200 seeds | 1.22 | 0.94 | extracted core |
+| comparator offset | 0.47 | 0.40 | model |
+| model, all blocks | 1.44 | 1.12 | model |
+| blocks in quadrature | 1.45 | 1.13 | model |
+| transistors, 200 seeds | 1.40 | 1.09 | tsd_bias and tsd_core extracted |
 
 ![Rising trips over 200 mismatch seeds](datasheet_mc.png)
 
@@ -209,7 +209,7 @@ Both blocks are drawn in Magic. tsd_core holds the comparator, the PMOS mirror r
 
 | block | area (um2) | DRC | LVS | verdict | run |
 |---|---|---|---|---|---|
-| tsd_core | 37,940 | pass, no violation | pass, 231 devices and 10 ports match | SIGNOFF PASS | signoff run signoff/tsd_core.toml |
+| tsd_core | 40,423 | pass, no violation | pass, 234 devices and 10 ports match | SIGNOFF PASS | signoff run signoff/tsd_core.toml |
 | tsd_bias | 12,615 | pass, no violation | pass, 111 devices and 8 ports match | SIGNOFF PASS | signoff run signoff/tsd_bias.toml |
 
 | block | RSEL | corner | rising trip | limit | source | run |
