@@ -96,7 +96,7 @@ build/signoff/%/report.json:
 datasheet: $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 	python3 doc/datasheet.py
 
-# bench trip at tt on the extracted core beside the bias core's schematic
+# bench trip at tt on both extractions
 pex: netlist extracted
 	$(SIGNOFF_SIM) trip --corner tt --samples 0
 	@echo "figures above: $(SIMULATED), bench trip at corner tt, netlists in $(PEX)"
