@@ -45,8 +45,8 @@ stated with EN at VSS. With EN at 0.3 VDD the two enable stages draw about 0.4 u
 the range buffer draws nothing whatever the level of RSEL. After EN rises, after a supply ramp
 with EN tied high, or after the supply dips below about 1.3 V, HOT is held low for about 10 us
 from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
-hysteresis switch is driven from HOT inside the core, so a load or a coupling on the TSD_N pin
-cannot move the trip or the release (row load_shift).
+hysteresis switch is driven from HOT inside the core, so nothing hung on the TSD_N pin enters
+the hysteresis loop (row load_shift).
 
 ## Results
 
