@@ -13,7 +13,7 @@ ctsd TSD_N 0 2p
 * running core voltage on R1, nf kT/q ln(32)
 bref REF 0 v=1.018*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(32)
 
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 .control
 set worst = 0

@@ -22,7 +22,7 @@ ctsd TSD_N 0 2p
 * die temperature: every corner and temperature of the rows lies outside both bands
 btemp TC 0 v=temper
 
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 .control
 save i(vdd) v(vdd) v(en) v(rsel) v(tsd_n) v(tc) v(x1.e2)

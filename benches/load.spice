@@ -6,7 +6,7 @@ ven ENS 0 {vdd}
 ren ENS EN 1k
 vrsel RSELS 0 0
 rrsel RSELS RSEL 1k
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 * the datasheet's largest load. the fine sweeps step iload through -1, 0 and 1 uA, which pull
 * TSD_N towards VDD, leave it unloaded and pull it towards VSS, and vload reads the pull back

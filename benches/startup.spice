@@ -14,7 +14,7 @@ ctsd TSD_N 0 2p
 * die temperature for meas.startup
 btemp TC 0 v=temper
 
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 .control
 save v(vdd) v(en) v(tsd_n) v(tc) v(x1.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va)

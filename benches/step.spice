@@ -17,7 +17,7 @@ vrsel RSEL_DRV 0 pwl(0 {rsel_high*vdd} {first_edge} {rsel_high*vdd} {first_edge+
 + {first_edge+hold} {rsel_high*vdd_alt} {first_edge+hold+1n} {rsel_high*vdd})
 rrsel RSEL_DRV RSEL 1k
 
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 cload TSD_N 0 2p
 
 .control

@@ -13,7 +13,7 @@ ren ENS EN 1k
 vrsel RSELS 0 0
 rrsel RSELS RSEL 1k
 cload TSD_N 0 2p
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 .nodeset v(x1.vpb)={vdd-0.95} v(x1.vpc)={vdd-1.35} v(x1.x1)=1.3 v(x1.xbias.vbn)=0.6
 + v(x1.xbias.vnb)=0.7 v(x1.startup)=0

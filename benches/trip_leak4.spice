@@ -11,7 +11,7 @@ ren ENS EN 1k
 vrsel RSELS 0 0
 rrsel RSELS RSEL 1k
 cload TSD_N 0 2p
-x1 VDD 0 EN RSEL TSD_N tsd_top
+x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 * 192 more collector junctions on q2's collector, three times as many as q2 has, through an
 * ammeter that shows they hang on the real net

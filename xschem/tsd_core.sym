@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -70 100 -70 {}
-L 4 -100 90 100 90 {}
-L 4 -100 -70 -100 90 {}
-L 4 100 -70 100 90 {}
+L 4 -100 130 100 130 {}
+L 4 -100 -70 -100 130 {}
+L 4 100 -70 100 130 {}
 L 4 -100 -50 -120 -50 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=VDD dir=inout}
 L 4 -100 -30 -120 -30 {}
@@ -19,6 +19,10 @@ L 4 -100 -10 -120 -10 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=EN dir=in}
 L 4 -100 10 -120 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=RSEL dir=in}
+L 4 -100 90 -120 90 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=TEST dir=in}
+L 4 -100 110 -120 110 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=TRIM[5:0] dir=in}
 L 4 -100 30 -120 30 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=VPB dir=inout}
 L 4 -100 50 -120 50 {}
@@ -43,3 +47,5 @@ T {STARTUP} -95 64 0 0 0.2 0.2 {}
 T {TSD_N} 95 -6 0 1 0.2 0.2 {}
 T {@symname} 0 -95 0 0 0.3 0.3 {hcenter=true}
 T {@name} 100 95 0 1 0.2 0.2 {}
+T {TEST} -95 84 0 0 0.2 0.2 {}
+T {TRIM[5:0]} -95 104 0 0 0.2 0.2 {}
