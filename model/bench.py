@@ -12,7 +12,7 @@ from meas import sweep
 from meas import trip as transistor_trip
 from meas.wrdata import WaveError
 from model import blocks
-from model.tsd_model import SETTINGS, Model, ModelError, fit_va
+from model.tsd_model import CODES, SETTINGS, Model, ModelError, fit_va
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIP_DECK = ROOT / "benches" / "trip.spice"
@@ -75,6 +75,11 @@ def evaluate(folder, header, netlist, vdd, data):
         result[f"release{setting}_c"] = model.release(setting)
         result[f"hyst{setting}_c"] = result[f"trip{setting}_c"] - result[f"release{setting}_c"]
         result[f"k{setting}"] = model.k(result[f"trip{setting}_c"], setting)
+    for setting in SETTINGS:
+        result[f"trim_up{setting}_c"] = model.trip(setting, max(CODES)) - result[f"trip{setting}_c"]
+        result[f"trim_down{setting}_c"] = result[f"trip{setting}_c"] - model.trip(setting, min(CODES))
+        result[f"trim_step{setting}_c"] = max(model.trip(setting, code + 1) - model.trip(setting, code)
+                                            for code in (-2, -1, 0))
     hottest = max(result[f"trip{setting}_c"] for setting in SETTINGS)
     result["leakage_at_trip"] = model.value("leakage", hottest)
     result["vos_mv"] = -1e3 * model.value("v_sw", result["trip0_c"])
@@ -133,6 +138,7 @@ def main():
               "vos_v": -model.value("v_sw", result["trip0_c"]),
               "trip_c": {str(s): result[f"trip{s}_c"] for s in SETTINGS},
               "release_c": {str(s): result[f"release{s}_c"] for s in SETTINGS},
+              "trim_trip_c": {str(s): {str(code): model.trip(s, code) for code in CODES} for s in SETTINGS},
               "transistor_trip_c": {str(s): measured[s] for s in SETTINGS},
               "noise_c": {str(s): noise[s][1] for s in SETTINGS},
               "noise_input_uv": result["noise_input_uv"]}

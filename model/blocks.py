@@ -27,7 +27,10 @@ RUNNING = (0.95, 1.2)
 
 # blocks copied out of tsd_core: the device types, and the nets a block reaches beyond its own
 STRING = (("rppd",), ("E2", "VB", "T1", "VSS"))
-MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH", "X1"))
+# CD is the diode leg's drain ahead of its test switches, CR0 to CR5 the trim units' drains
+# ahead of theirs
+TRIM_DRAINS = tuple(f"CR{bit}" for bit in range(6))
+MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH", "X1", "CD") + TRIM_DRAINS)
 VA_ARRAY = (("npn13g2",), ("VA", "VSS"))
 # the nets of tsd_core on tsd_comp's ports VDD VSS ENB INP INN VPB VPC OUT, in that order; the
 # extraction flattens the instance XCOMP, whose inner nets become xcomp_*
@@ -238,11 +241,13 @@ def mirror(folder, header, text, vdd, bias_run):
     """Leg currents over the reference leg's, the reference carrying the bias core's current and
     each leg's drain held where the bias core puts it."""
     temperatures = bias_run["temperature_c"]
+    trim_holds = "\n".join(f"v{drain.lower()} {drain} SENSE_HOLD 0" for drain in TRIM_DRAINS)
+    trim_lets = "\n".join(f"let trim{bit} = i(v{drain.lower()})" for bit, drain in enumerate(TRIM_DRAINS))
     deck = f"""model block run, mirror legs
 .include {header}
 {extract(text, MIRROR, "model_mirror")}
 vdd VDD 0 {vdd:.6g}
-xmirror VDD VPB VPC VB VA CH X1 model_mirror
+xmirror VDD VPB VPC VB VA CH X1 CD {' '.join(TRIM_DRAINS)} model_mirror
 breference VPB 0 i = {pwl(temperatures, bias_run["reference_a"])}
 bcascode VPC 0 v = {pwl(temperatures, vdd - bias_run["vpc_v"])}
 vsense VB SENSE_HOLD 0
@@ -251,6 +256,8 @@ vdiode VA DIODE_HOLD 0
 bdiode DIODE_HOLD 0 v = {pwl(temperatures, bias_run["va_v"])}
 vhysteresis CH HYSTERESIS_HOLD 0
 bhysteresis HYSTERESIS_HOLD 0 v = {pwl(temperatures, bias_run["t1_v"])}
+vswitched CD DIODE_HOLD 0
+{trim_holds}
 bx1 X1 0 v = {pwl(temperatures, bias_run["x1_v"])}
 .control
 {OPTIONS}
@@ -258,16 +265,22 @@ bx1 X1 0 v = {pwl(temperatures, bias_run["x1_v"])}
 let sense = i(vsense)
 let diode = i(vdiode)
 let hysteresis = i(vhysteresis)
-wrdata mirror.txt sense diode hysteresis
+let switched = i(vswitched)
+{trim_lets}
+wrdata mirror.txt sense diode hysteresis switched {' '.join(f"trim{bit}" for bit in range(6))}
 .endc
 .end
 """
     simulate(folder, "mirror.sp", deck)
-    data = columns(Path(folder) / "mirror.txt", ("temp-sweep", "sense", "diode", "hysteresis"))
+    trims = tuple(f"trim{bit}" for bit in range(6))
+    data = columns(Path(folder) / "mirror.txt", ("temp-sweep", "sense", "diode", "hysteresis", "switched") + trims)
     check_grid(data["temp-sweep"], "mirror")
     reference = bias_run["reference_a"]
-    return {"temperature_c": data["temp-sweep"], "m": data["sense"] / reference,
-            "m_d": data["diode"] / reference, "m_h": data["hysteresis"] / reference}
+    result = {"temperature_c": data["temp-sweep"], "m": data["sense"] / reference,
+              "m_d": (data["diode"] + data["switched"]) / reference, "m_h": data["hysteresis"] / reference}
+    for bit, name in enumerate(trims):
+        result[f"m_t{bit}"] = data[name] / reference
+    return result
 
 
 def va_array(folder, header, text, bias_run, mirror_run):

@@ -5,13 +5,14 @@ import pytest
 
 from model import blocks
 from model.bench import trip_deck, trip_error
-from model.tsd_model import Model, ModelError
+from model.tsd_model import Model, ModelError, in_string
 
 KELVIN = 273.15
 TEMPERATURES = np.arange(-40.0, 166.0, 5.0)
 PTAT = 3.04e-4
 # rppd body coefficients of the kit's card
 TC1, TC2 = 170e-6, 0.4e-6
+LSB = 0.002
 
 
 def va(celsius):
@@ -23,9 +24,12 @@ def synthetic(r0=3.4, r1=2.9, m_h=0.2, v_sw=0.0, leakage=0.0, r_scale=None):
     t = TEMPERATURES
     scale = np.ones_like(t) if r_scale is None else r_scale(t)
     flat = np.ones_like(t)
+    # code 0 puts 31 LSB of trim on top of the sense units, so m is 1 at code 0
+    mirror = {"temperature_c": t, "m": (1 - 31 * LSB) * flat, "m_h": m_h * flat}
+    mirror.update({f"m_t{bit}": 2 ** bit * LSB * flat for bit in range(6)})
     return {
         "bias": {"temperature_c": t, "v_r1": PTAT * (t + KELVIN), "leakage": leakage * flat},
-        "mirror": {"temperature_c": t, "m": flat, "m_h": m_h * flat},
+        "mirror": mirror,
         "string": {"temperature_c": t, "r0": r0 * scale, "r1": r1 * scale},
         "va": {"temperature_c": t, "va": va(t)},
         "comparator": {"temperature_c": t, "v_sw": v_sw * flat},
@@ -44,6 +48,29 @@ def test_known_trip_and_release():
     assert model.release(0) == pytest.approx(closed_form(3.4 + 0.2 * 2.9), abs=0.01)
     assert model.release(1) == pytest.approx(closed_form(2.9 * 1.2), abs=0.01)
     assert model.release(0) < model.trip(0) - 10
+
+
+def test_trim_scales_the_sense_leg():
+    model = Model(synthetic())
+    assert model.trip(0, 0) == pytest.approx(closed_form(3.4), abs=0.01)
+    assert model.trip(0, 31) == pytest.approx(closed_form(3.4 * (1 - 31 * LSB)), abs=0.01)
+    assert model.trip(0, -32) == pytest.approx(closed_form(3.4 * (1 + 32 * LSB)), abs=0.01)
+    assert model.trip(1, 1) == pytest.approx(closed_form(2.9 * (1 - LSB)), abs=0.01)
+    # a higher code trips hotter, by about 0.3 C a step here
+    step = closed_form(3.4 * (1 - LSB)) - closed_form(3.4)
+    assert model.trip(0, 1) - model.trip(0, 0) == pytest.approx(step, abs=0.01)
+    assert 0.2 < step < 0.4
+
+
+def test_trim_code_to_units():
+    assert [bit for bit in range(6) if in_string(0, bit)] == [0, 1, 2, 3, 4]
+    assert [bit for bit in range(6) if in_string(-1, bit)] == [5]
+    assert [bit for bit in range(6) if in_string(31, bit)] == []
+    assert [bit for bit in range(6) if in_string(-32, bit)] == [0, 1, 2, 3, 4, 5]
+    assert [bit for bit in range(6) if in_string(6, bit)] == [0, 3, 4]
+    for code in (32, -33):
+        with pytest.raises(ModelError, match="two's complement"):
+            in_string(code, 0)
 
 
 def test_switching_point_moves_the_trip_up():
@@ -150,6 +177,16 @@ X15 VSS ENB HOT VSS sg13_hv_nmos w=1u l=0.5u
 X16 VDD HOT TSD_N VDD sg13_hv_pmos w=2u l=0.5u
 X17 VDD VPB d1 VDD sg13_hv_pmos w=10u l=10u
 X18 X1 VPC d1 VDD sg13_hv_pmos w=10u l=2u
+X19 VDD VPB CD VDD sg13_hv_pmos w=10u l=10u
+X20 CD TSTB VA VSS sg13_hv_nmos w=1u l=0.5u
+X21 VDD VPB CR0 VDD sg13_hv_pmos w=0.5u l=104u
+X22 VDD VPB CR1 VDD sg13_hv_pmos w=0.5u l=52u
+X23 VDD VPB CR2 VDD sg13_hv_pmos w=1.25u l=60u
+X24 VDD VPB CR3 VDD sg13_hv_pmos w=1.25u l=30u
+X25 VDD VPB CR4 VDD sg13_hv_pmos w=2.5u l=30u
+X26 VDD VPB CR5 VDD sg13_hv_pmos w=5u l=30u
+X27 CR5 TRB VB VDD sg13_hv_pmos w=1u l=0.5u
+X28 VSS TRB CR5 VSS sg13_hv_nmos w=1u l=1u
 Cw0 VB VSS 1f
 Rfloat0 xcomp_dt 0 1e15
 .ends
@@ -169,9 +206,10 @@ def test_extract_keeps_a_leg_and_drops_devices_that_reach_outside():
     text = blocks.extract(EXTRACTED, blocks.MIRROR, "model_mirror")
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     # the switch X2 meets an nmos on sw; the comparator's tail X11 and X12 meet its input pair;
-    # X16's drain TSD_N is no net of the mirror; X17 and X18, MP1 and its cascode, drive X1
-    assert names == ["X0", "X1", "X4", "X5", "X6", "X17", "X18"]
-    assert text.splitlines()[0] == ".subckt model_mirror VDD VPB VPC VB VA CH X1"
+    # X16's drain TSD_N is no net of the mirror; X17 and X18, MP1 and its cascode, drive X1;
+    # the trim switch X27 meets an nmos on its gate
+    assert names == ["X0", "X1", "X4", "X5", "X6", "X17", "X18", "X19", "X21", "X22", "X23", "X24", "X25", "X26"]
+    assert text.splitlines()[0] == ".subckt model_mirror VDD VPB VPC VB VA CH X1 CD CR0 CR1 CR2 CR3 CR4 CR5"
 
 
 def test_extract_fails_on_a_missing_block_or_port():
