@@ -4,12 +4,12 @@ namespace eval core {
     namespace path ::draw
 
     # rppd string and r1, counted in units from VSS
-    variable string_units 87
-    variable tap_units 74
-    variable r1_units 50
+    variable string_units 161
+    variable tap_units 138
+    variable r1_units 100
     variable unit_w 1
-    variable unit_l 7
-    variable string_rows 3
+    variable unit_l 3.5
+    variable string_rows 7
 
     # va array
     variable va_units 16
@@ -36,10 +36,10 @@ namespace eval core {
         w_switch     1
         w_up         2
         w_down       1
-        w_input_p    1
-        l_input_p    8
+        w_input_p    0.5
+        l_input_p    40
         w_input_n    0.5
-        l_input_n    16
+        l_input_n    80
         l_ready      20
         w_hold_p     0.5
         l_hold_p     40
@@ -50,7 +50,20 @@ namespace eval core {
         l_store      10
         l_dip        10
         w_boost      4
+        w_trim_big   2.5
+        w_trim_mid   1.25
+        w_trim_small 0.5
+        l_trim       30
+        l_trim_2     60
+        l_trim_1     52
+        l_trim_0     104
+        l_dump       1
+        w_test       8.75
+        w_test_switch 2
     }
+
+    # trim bits; the switches of bit 5 take TRB5, the others TRI0 to TRI4
+    variable trim_bits {5 4 3 2 1 0}
 
     # rppd generator: unit spacing, contact pad offset and size, pSD beyond the poly body
     variable res_space 0.48
@@ -64,39 +77,74 @@ namespace eval core {
     variable stub 0.3
 
     # pins of the mos part
-    variable mos_pins {VDD VSS EN RSEL VPB VPC STARTUP TSD_N X1 VB T1 INP VA RDY}
+    variable mos_pins {VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+        VPB VPC STARTUP TSD_N X1 VB T1 INP VA RDY}
 
     # top level: space between parts, channel columns from the arrays to the mos part
     variable part_gap 1.5
-    variable channel_nets {VSS E2 INP RDY VB STARTUP EN RSEL TSD_N X1 VDD VPB VPC}
-    variable ports {VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1}
+    variable channel_nets {VSS E2 INP RDY VB STARTUP EN RSEL TSD_N X1 VDD VPB VPC
+        TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]}
+    variable ports {VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+        VPB VPC STARTUP E2 TSD_N X1}
 }
 
 # mos devices: name type w l drain gate source bulk
 
 proc core::mirror_rows {} {
     variable size
+    set unit [list $size(w_unit) $size(l_mirror)]
+    set test [list $size(w_test) $size(l_mirror)]
+    set big [list $size(w_trim_big) $size(l_trim)]
+    set mid [list $size(w_trim_mid) $size(l_trim)]
+    # mp2 at the centroid of the sense units, of mp1's eight, of the test units and of the
+    # larger trim units, which sit beside the sense units
+    set units [list DMIR0 VDD DCAS0 VDD $unit \
+        MT DT MTC TAIL $unit \
+        MPD DD MPDC CD $unit \
+        MPT_0 DT3 MPTC_0 CT3 $test \
+        MPT_1 DT3 MPTC_1 CT3 $test]
+    for {set k 0} {$k < 4} {incr k} {
+        lappend units MP1_$k D1 MPC1_$k X1 $unit
+    }
+    lappend units MTR5_0 DR5 MTRC5_0 CR5 $big \
+        MPS1 DS MPSC1 VB $unit \
+        MTR4 DR4 MTRC4 CR4 $big \
+        MP2 D2 MPC2 VPB $unit \
+        MTR3 DR3 MTRC3 CR3 $mid \
+        MPS0 DS MPSC0 VB $unit \
+        MTR5_1 DR5 MTRC5_1 CR5 $big
+    for {set k 4} {$k < 8} {incr k} {
+        lappend units MP1_$k D1 MPC1_$k X1 $unit
+    }
+    lappend units MPT_2 DT3 MPTC_2 CT3 $test \
+        MPT_3 DT3 MPTC_3 CT3 $test \
+        MPH DH MPHC CH [list $size(w_hysteresis) $size(l_mirror)] \
+        M6 HOT DCAS1 VDD $unit \
+        DMIR1 VDD DCAS2 VDD $unit
+    return [cascoded $units]
+}
+
+# the fractional trim units too long for the mirror row, and the VA keeper
+proc core::trim_rows {} {
+    variable size
+    set units [list \
+        MTR2 DR2 MTRC2 CR2 [list $size(w_trim_mid) $size(l_trim_2)] \
+        MTR1 DR1 MTRC1 CR1 [list $size(w_trim_small) $size(l_trim_1)] \
+        MTR0 DR0 MTRC0 CR0 [list $size(w_trim_small) $size(l_trim_0)]]
+    lassign [cascoded $units] mirror cascode
+    lappend mirror [list MPK p $size(w_input_p) $size(l_input_p) VA VPB VDD VDD]
+    return [list $mirror $cascode]
+}
+
+# mirror units on VPB and their cascodes on VPC: name drain cascode cascode_drain {w l}
+proc core::cascoded {units} {
+    variable size
     set mirror {}
     set cascode {}
-    # mp2 at the centroid of the sense units and of mp1's eight
-    set units [list DMIR0 VDD DCAS0 VDD $size(w_unit) \
-        MT DT MTC TAIL $size(w_unit) \
-        MPD DD MPDC VA $size(w_unit)]
-    for {set k 0} {$k < 4} {incr k} {
-        lappend units MP1_$k D1 MPC1_$k X1 $size(w_unit)
-    }
-    lappend units MPS1 DS MPSC1 VB $size(w_unit) \
-        MP2 D2 MPC2 VPB $size(w_unit) \
-        MPS0 DS MPSC0 VB $size(w_unit)
-    for {set k 4} {$k < 8} {incr k} {
-        lappend units MP1_$k D1 MPC1_$k X1 $size(w_unit)
-    }
-    lappend units MPH DH MPHC CH $size(w_hysteresis) \
-        M6 HOT DCAS1 VDD $size(w_unit) \
-        DMIR1 VDD DCAS2 VDD $size(w_unit)
-    foreach {name drain cascode_name cascode_drain w} $units {
+    foreach {name drain cascode_name cascode_drain dims} $units {
+        lassign $dims w l
         set gate [expr {$drain eq "VDD" ? "VDD" : "VPB"}]
-        lappend mirror [list $name p $w $size(l_mirror) $drain $gate VDD VDD]
+        lappend mirror [list $name p $w $l $drain $gate VDD VDD]
         if {$cascode_drain eq "VDD"} {
             lappend cascode [list $cascode_name p $w $size(l_cascode) VDD VDD VDD VDD]
         } else {
@@ -127,6 +175,23 @@ proc core::comparator_rows {} {
     return [list $pair $load]
 }
 
+# the trim units' drain switches to VB or VSS, and the test current's switches
+proc core::switch_rows {} {
+    variable size
+    variable trim_bits
+    set p {}
+    set n {}
+    foreach k $trim_bits {
+        set gate [expr {$k == 5 ? "TRB5" : "TRI$k"}]
+        lappend p [list MTRS$k p $size(w_switch) $size(l_switch) VB $gate CR$k VDD]
+        lappend n [list MTRD$k n $size(w_switch) $size(l_dump) CR$k $gate VSS VSS]
+    }
+    lappend p [list MTSW p $size(w_test_switch) $size(l_switch) VB TSTB CT3 VDD] \
+        [list MPDT p $size(w_switch) $size(l_switch) VB TSTB CD VDD]
+    lappend n [list MNDS n $size(w_switch) $size(l_switch) CD TSTB VA VSS]
+    return [list $p $n]
+}
+
 proc core::logic_rows {} {
     variable size
     set p [list \
@@ -136,15 +201,14 @@ proc core::logic_rows {} {
         [list MPHD p $size(w_switch) $size(l_switch) VSS HOT CH VDD] \
         [list MT0P p $size(w_switch) $size(l_switch) VB RSELI INP VDD] \
         [list MT1P p $size(w_switch) $size(l_switch) T1 RSELB INP VDD] \
-        [list MRPI p $size(w_input_p) $size(l_input_p) RSELX RSEL VDD VDD] \
         [list MRPE p $size(w_switch) $size(l_switch) RSELX ENI VDD VDD] \
         [list MRPR p $size(w_up) $size(l_switch) RSELI RSELX VDD VDD] \
         [list MRPB p $size(w_up) $size(l_switch) RSELB RSELI VDD VDD] \
-        [list MEPI p $size(w_input_p) $size(l_input_p) ENX EN VDD VDD] \
         [list MEPR p $size(w_up) $size(l_switch) ENI ENX VDD VDD] \
         [list MEPB p $size(w_up) $size(l_switch) ENB ENI VDD VDD] \
         [list MRDP p $size(w_switch) $size(l_ready) RDY VPB VDD VDD] \
-        [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY VDD VDD] \
+        [list MHTP p $size(w_switch) $size(l_switch) HN TSTI VDD VDD] \
+        [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY HN VDD] \
         [list MHB p $size(w_boost) $size(w_boost) VDD HOLD VDD VDD]]
     set n [list \
         [list MON n $size(w_down) $size(l_switch) TSD_N HOT VSS VSS] \
@@ -152,18 +216,55 @@ proc core::logic_rows {} {
         [list MHOLD n $size(w_switch) $size(l_switch) HOT HOLD VSS VSS] \
         [list MT0N n $size(w_switch) $size(l_switch) VB RSELB INP VSS] \
         [list MT1N n $size(w_switch) $size(l_switch) T1 RSELI INP VSS] \
-        [list MRNI n $size(w_input_n) $size(l_input_n) RSELX RSEL RSELN VSS] \
         [list MRNE n $size(w_switch) $size(l_switch) RSELN ENI VSS VSS] \
         [list MRNR n $size(w_down) $size(l_switch) RSELI RSELX VSS VSS] \
         [list MRNB n $size(w_down) $size(l_switch) RSELB RSELI VSS VSS] \
-        [list MENI n $size(w_input_n) $size(l_input_n) ENX EN VSS VSS] \
         [list MENR n $size(w_down) $size(l_switch) ENI ENX VSS VSS] \
         [list MENB n $size(w_down) $size(l_switch) ENB ENI VSS VSS] \
         [list MRDR n $size(w_switch) $size(l_switch) RDY ENB VSS VSS] \
         [list MRDS n $size(w_switch) $size(l_switch) RDY STARTUP VSS VSS] \
+        [list MRDT n $size(w_switch) $size(l_switch) RDY TSTI VSS VSS] \
         [list MHN n $size(w_hold_n) $size(l_switch) HOLD RDY VSS VSS] \
+        [list MHTN n $size(w_switch) $size(l_switch) HOLD TSTI VSS VSS] \
         [list MCH n $size(w_hot_cap) $size(l_hot_cap) VSS HOT VSS VSS]]
     return [list $p $n]
+}
+
+# inverters after the trim and test input stages: TRX to TRI (and TRB5), TSTX to TSTI and TSTB
+proc core::buffer_rows {} {
+    variable size
+    variable trim_bits
+    set p {}
+    set n {}
+    foreach k $trim_bits {
+        lappend p [list MTPR$k p $size(w_switch) $size(l_switch) TRI$k TRX$k VDD VDD]
+        lappend n [list MTNR$k n $size(w_switch) $size(l_switch) TRI$k TRX$k VSS VSS]
+    }
+    foreach {name out in} {B5 TRB5 TRI5 SR TSTI TSTX SB TSTB TSTI} {
+        set prefix [expr {$name eq "B5" ? "MT" : "MS"}]
+        lappend p [list ${prefix}P$name p $size(w_switch) $size(l_switch) $out $in VDD VDD]
+        lappend n [list ${prefix}N$name n $size(w_switch) $size(l_switch) $out $in VSS VSS]
+    }
+    return [list $p $n]
+}
+
+# the long input stages of EN, RSEL, TEST and TRIM; the NMOS in two rows
+proc core::input_rows {} {
+    variable size
+    variable trim_bits
+    set p [list \
+        [list MEPI p $size(w_input_p) $size(l_input_p) ENX EN VDD VDD] \
+        [list MRPI p $size(w_input_p) $size(l_input_p) RSELX RSEL VDD VDD] \
+        [list MSIP p $size(w_input_p) $size(l_input_p) TSTX TEST VDD VDD]]
+    set n [list \
+        [list MENI n $size(w_input_n) $size(l_input_n) ENX EN VSS VSS] \
+        [list MRNI n $size(w_input_n) $size(l_input_n) RSELX RSEL RSELN VSS] \
+        [list MSIN n $size(w_input_n) $size(l_input_n) TSTX TEST VSS VSS]]
+    foreach k $trim_bits {
+        lappend p [list MTIP$k p $size(w_input_p) $size(l_input_p) TRX$k TRIM\[$k\] VDD VDD]
+        lappend n [list MTIN$k n $size(w_input_n) $size(l_input_n) TRX$k TRIM\[$k\] VSS VSS]
+    }
+    return [list $p [lrange $n 0 4] [lrange $n 5 end]]
 }
 
 # the dip inverter's n-well sits on STORED, so it gets a block of its own
@@ -180,19 +281,32 @@ proc core::dip_rows {} {
     return [list $p $n]
 }
 
-# mos part: mirror, comparator and logic blocks with a bus and pins on the left edge
+# mos part: mirror, trim, comparator, switch, logic, buffer, input and dip blocks with a bus
+# and pins on the left edge
 
 proc core::draw_mos {} {
     variable mos_pins
+    set trx {TRX5 TRX4 TRX3 TRX2 TRX1 TRX0}
+    set tri {TRI5 TRI4 TRI3 TRI2 TRI1 TRI0}
+    set cr {CR5 CR4 CR3 CR2 CR1 CR0}
+    set trim {TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]}
 
     # blocks, top to bottom
     lassign [mirror_rows] mirror cascode
     lappend blocks [list tsd_core_mirror [block tsd_core_mirror [list \
         [list channel top {VPB VDD}] \
         [list row mirror $mirror] \
-        [list channel middle {D1 D2 DS DD DH DT HOT VPC}] \
+        [list channel middle {D1 D2 DS DD DH DT DT3 DR5 DR4 DR3 HOT VPC}] \
         [list row cascode $cascode] \
-        [list channel bottom {VPB X1 VB VA CH TAIL VDD}]] 1]]
+        [list channel bottom {VPB X1 VB CD CT3 CR5 CR4 CR3 CH TAIL VDD}]] 1]]
+
+    lassign [trim_rows] mirror cascode
+    lappend blocks [list tsd_core_trim [block tsd_core_trim [list \
+        [list channel top {VPB VDD VA}] \
+        [list row mirror $mirror] \
+        [list channel middle {DR2 DR1 DR0 VPC}] \
+        [list row cascode $cascode] \
+        [list channel bottom {CR2 CR1 CR0 VDD}]] 1]]
 
     lassign [comparator_rows] pair load
     lappend blocks [list tsd_core_comp [block tsd_core_comp [list \
@@ -203,14 +317,45 @@ proc core::draw_mos {} {
         [list row load $load] \
         [list channel bottom {HOT ENB VSS}]]]]
 
+    lassign [switch_rows] p n
+    lappend blocks [list tsd_core_switch [block tsd_core_switch [list \
+        [list channel top {VDD VB}] \
+        [list row p $p] \
+        [list channel p_side [concat $cr CT3 CD TRB5 [lrange $tri 1 end] TSTB]] \
+        [list channel n_side [concat $cr CD TRB5 [lrange $tri 1 end] TSTB VA]] \
+        [list row n $n] \
+        [list channel bottom {VSS}]]]]
+
     lassign [logic_rows] p n
     lappend blocks [list tsd_core_logic [block tsd_core_logic [list \
         [list channel top {VSS VPB VDD}] \
         [list row p $p] \
-        [list channel p_side {CH T1 TSD_N HOTB HOT VB INP RSEL RSELX RSELI RSELB EN ENX ENI ENB RDY HOLD}] \
-        [list channel n_side {TSD_N HOTB HOT HOLD VB T1 INP RSEL RSELX RSELN RSELI RSELB EN ENX ENI ENB RDY STARTUP}] \
+        [list channel p_side {CH T1 TSD_N HOTB HOT VB INP RSELX RSELI RSELB ENX ENI ENB RDY HOLD HN TSTI}] \
+        [list channel n_side {TSD_N HOTB HOT HOLD VB T1 INP RSELX RSELN RSELI RSELB ENX ENI ENB RDY STARTUP TSTI}] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
+
+    lassign [buffer_rows] p n
+    set nets [concat $tri $trx TRB5 TSTX TSTI TSTB]
+    lappend blocks [list tsd_core_buffer [block tsd_core_buffer [list \
+        [list channel top {VDD}] \
+        [list row p $p] \
+        [list channel p_side $nets] \
+        [list channel n_side $nets] \
+        [list row n $n] \
+        [list channel bottom {VSS}]]]]
+
+    # the first NMOS row takes every net from the channel above it, the second from the one
+    # between them, so that no straps meet there
+    lassign [input_rows] p n_first n_second
+    lappend blocks [list tsd_core_input [block tsd_core_input [list \
+        [list channel top {VDD}] \
+        [list row p $p] \
+        [list channel p_side [concat ENX EN RSELX RSEL TSTX TEST $trx $trim]] \
+        [list channel n_side [concat ENX EN RSELX RSEL RSELN TSTX TEST [lrange $trx 0 1] [lrange $trim 0 1] VSS]] \
+        [list row n_first $n_first] \
+        [list channel n_middle [concat [lrange $trx 2 end] [lrange $trim 2 end] VSS]] \
+        [list row n_second $n_second]]]]
 
     lassign [dip_rows] p n
     lappend blocks [list tsd_core_dip [block tsd_core_dip [list \
@@ -565,7 +710,9 @@ proc core::draw_va {tap} {
     set bus [expr {$y0 + ($rows - 1) * $pitch_y + $top + 0.4}]
     set width [expr {2 * ($ring + 0.5) + $va_columns * $pitch_x}]
     set height [expr {$bus + 0.3 + 0.5 + $ring}]
-    if {$tap < $y0 || $tap > $bus} {error "VA tap at $tap lies outside the array"}
+    # a tap above the array lifts the array to it
+    if {$tap < $y0} {error "VA tap at $tap lies below the array"}
+    set tap [expr {min($tap, $bus - 1.0)}]
 
     load tsd_core_va
     for {set k 0} {$k < $va_units} {incr k} {
@@ -629,7 +776,7 @@ proc core::draw_top {} {
     # mos part, with T1 straight across to the string
     set mos_x [expr {$x + 0.2}]
     place tsd_core_mos $mos_x 0
-    foreach net {STARTUP RDY EN RSEL INP VB TSD_N X1 T1 VDD VPB VSS VA VPC} {
+    foreach net [concat [lsearch -all -inline -not $ports E2] T1 INP VB VA RDY] {
         lassign [label_box tsd_core_mos $net] - y1 - y2
         set mos($net) [expr {($y1 + $y2) / 2.0}]
     }
@@ -649,19 +796,23 @@ proc core::draw_top {} {
     shift tsd_core_va 0 [expr {$mos(VA) - ($y1 + $y2) / 2.0}]
     lassign [bounds tsd_core_va] - va_bottom
 
-    # CVA on the left; CINP and CRDY over the va array share one bottom plate, which
-    # is split by 0.2 um to keep their top plates 1.64 um apart (TM1.b)
-    set cva [capacitor CVA $cap_side(CVA) 0 $va_bottom]
+    # CINP, CRDY and CVA stacked over the va array on one bottom plate, which is split by
+    # 0.2 um to keep their top plates 1.64 um apart (TM1.b)
     set cinp [capacitor CINP $cap_side(CINP) [expr {$edge - [plate $cap_side(CINP)]}] $va_bottom]
     set crdy [capacitor CRDY $cap_side(CRDY) [expr {$edge - [plate $cap_side(CRDY)]}] \
         [expr {[lindex $cinp 3] + 0.2}]]
+    set cva [capacitor CVA $cap_side(CVA) [expr {$edge - [plate $cap_side(CVA)]}] \
+        [expr {[lindex $crdy 3] + 0.2}]]
     rect metal5 [lindex $cinp 0] [lindex $cinp 3] [lindex $cinp 2] [lindex $crdy 1]
-    set y [expr {(max([lindex $cva 1], [lindex $crdy 1]) + min([lindex $cva 3], [lindex $crdy 3])) / 2.0}]
-    rect metal5 [lindex $cva 2] [expr {$y - 1.0}] [lindex $crdy 0] [expr {$y + 1.0}]
+    rect metal5 [lindex $crdy 0] [lindex $crdy 3] [lindex $crdy 2] [lindex $cva 1]
 
-    # VA in one line from CVA over the va array to the mos part
-    set x [expr {[lindex $cva 2] + 2.2}]
-    plate_tap $cva $x $mos(VA) metal3
+    # VA from the west side of CVA down beside CINP and CRDY, then over the va array to the
+    # mos part
+    set x [expr {[lindex $cva 0] - 2.2}]
+    set y [expr {([lindex $cva 1] + [lindex $cva 3]) / 2.0}]
+    plate_tap $cva $x $y
+    run_y $x $y $mos(VA)
+    via via2 $x $mos(VA)
     run_x $x $mos_pin $mos(VA)
 
     # T1, VB, E2 and VSS from the string
@@ -696,7 +847,7 @@ proc core::draw_top {} {
     run_y $column(VSS) 0.15 $y
 
     # mos pins, and the ports at the bottom edge
-    foreach net {STARTUP RDY EN RSEL INP VB TSD_N X1 VDD VPB VSS VPC} {
+    foreach net [lsearch -all -inline -not $channel_nets E2] {
         if {$net in $ports && $net ne "VSS"} {run_y $column($net) 0.15 $mos($net)}
         via via2 $column($net) $mos($net)
         run_x $column($net) $mos_pin $mos($net)

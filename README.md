@@ -138,19 +138,20 @@ Both blocks are drawn by short Magic scripts, `layout/tsd_core.tcl` and `layout/
 which place the kit's devices and wire them with the procedures of `layout/draw.tcl` (rectangles,
 vias, pins, straps, tie rings, and rows of MOS devices strapped to channel tracks). `make layout`
 writes `build/gds/tsd_core.gds` and `build/gds/tsd_bias.gds`, and adds to the core the EXTBlock
-layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 310.4 by 122.2 um
-(37,940 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
+layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 512.7 by 266.8 um
+(136,760 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
 
 ![drawn core](doc/tsd_core_layout.png)
 
 | tsd_core group | arrangement |
 |---|---|
-| PMOS mirror row on VPB | dummy, MT, MPD, MP1 x4, MPS, MP2, MPS, MP1 x4, MPH, M6, dummy: MP2 at the centroid of the sense units and of MP1's eight, so the 8:1 ratio of the pair's currents lies in one row; the cascodes in a second row in the same order |
+| PMOS mirror row on VPB | dummy, MT, MPD, MPT x2, MP1 x4, MTR5, MPS, MTR4, MP2, MTR3, MPS, MTR5, MP1 x4, MPT x2, MPH, M6, dummy: MP2 at the centroid of the sense units, of MP1's eight, of the test units and of MTR5's two, so the 8:1 ratio of the pair's currents and the larger trim steps lie in one row; the cascodes in a second row in the same order |
+| trim row | MTR2, MTR1, MTR0 (30 to 104 um long) and the VA keeper MPK in a row of their own, their cascodes below |
 | comparator | input pair and load each split in two and placed ABBA, with dummies, the pair in its own n-well on TAIL |
-| rppd string and R1 | one array of 137 units and 10 dummies in three rows, each group mirrored through the array's centre, T1 taken inside the array |
+| rppd string and R1 | one array of 261 half units and 26 dummies in seven rows, each group mirrored through the array's centre, T1 taken inside the array |
 | VA array | 16 npn13G2 in a 4 by 4 block inside a substrate tie ring |
-| logic and supply-dip detector | the input buffers, the tap switches, the hold and the output in two rows; the dip inverter in a block of its own, its n-well on STORED |
-| capacitors | CVA beside the VA array, CINP and CRDY over it |
+| logic and supply-dip detector | the tap switches, the hold and the output in two rows; the trim and test switches, and the trim and test buffers, in two blocks of two rows; the long input stages of EN, RSEL, TEST and TRIM in a block of one PMOS and two NMOS rows; the dip inverter in a block of its own, its n-well on STORED |
+| capacitors | CINP, CRDY and CVA stacked over the VA array |
 
 ![drawn bias core](doc/tsd_bias_layout.png)
 
