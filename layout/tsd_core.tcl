@@ -4,12 +4,12 @@ namespace eval core {
     namespace path ::draw
 
     # rppd string and r1, counted in units from VSS
-    variable string_units 161
-    variable tap_units 138
-    variable r1_units 100
+    variable string_units 82
+    variable tap_units 70
+    variable r1_units 50
     variable unit_w 1
-    variable unit_l 3.5
-    variable string_rows 7
+    variable unit_l 7
+    variable string_rows 3
 
     # va array
     variable va_units 16
@@ -21,6 +21,7 @@ namespace eval core {
     # mos sizes in um
     array set size {
         w_unit       10
+        w_sense      9.8
         l_mirror     10
         l_cascode    2
         w_hysteresis 2.95
@@ -58,7 +59,8 @@ namespace eval core {
         l_trim_1     52
         l_trim_0     104
         l_dump       1
-        w_test       8.75
+        w_test       7.5
+        l_keeper     100
         w_test_switch 2
     }
 
@@ -93,6 +95,7 @@ namespace eval core {
 proc core::mirror_rows {} {
     variable size
     set unit [list $size(w_unit) $size(l_mirror)]
+    set sense [list $size(w_sense) $size(l_mirror)]
     set test [list $size(w_test) $size(l_mirror)]
     set big [list $size(w_trim_big) $size(l_trim)]
     set mid [list $size(w_trim_mid) $size(l_trim)]
@@ -107,11 +110,11 @@ proc core::mirror_rows {} {
         lappend units MP1_$k D1 MPC1_$k X1 $unit
     }
     lappend units MTR5_0 DR5 MTRC5_0 CR5 $big \
-        MPS1 DS MPSC1 VB $unit \
+        MPS1 DS MPSC1 VB $sense \
         MTR4 DR4 MTRC4 CR4 $big \
         MP2 D2 MPC2 VPB $unit \
         MTR3 DR3 MTRC3 CR3 $mid \
-        MPS0 DS MPSC0 VB $unit \
+        MPS0 DS MPSC0 VB $sense \
         MTR5_1 DR5 MTRC5_1 CR5 $big
     for {set k 4} {$k < 8} {incr k} {
         lappend units MP1_$k D1 MPC1_$k X1 $unit
@@ -132,7 +135,7 @@ proc core::trim_rows {} {
         MTR1 DR1 MTRC1 CR1 [list $size(w_trim_small) $size(l_trim_1)] \
         MTR0 DR0 MTRC0 CR0 [list $size(w_trim_small) $size(l_trim_0)]]
     lassign [cascoded $units] mirror cascode
-    lappend mirror [list MPK p $size(w_input_p) $size(l_input_p) VA VPB VDD VDD]
+    lappend mirror [list MPK p $size(w_input_p) $size(l_keeper) VA VPB VDD VDD]
     return [list $mirror $cascode]
 }
 
@@ -186,7 +189,8 @@ proc core::switch_rows {} {
         lappend p [list MTRS$k p $size(w_switch) $size(l_switch) VB $gate CR$k VDD]
         lappend n [list MTRD$k n $size(w_switch) $size(l_dump) CR$k $gate VSS VSS]
     }
-    lappend p [list MTSW p $size(w_test_switch) $size(l_switch) VB TSTB CT3 VDD] \
+    lappend p [list MTSW p $size(w_test_switch) $size(l_dump) VB TSTB CT3 VDD] \
+        [list MTPU p $size(w_switch) $size(l_switch) CT3 TSTI VDD VDD] \
         [list MPDT p $size(w_switch) $size(l_switch) VB TSTB CD VDD]
     lappend n [list MNDS n $size(w_switch) $size(l_switch) CD TSTB VA VSS]
     return [list $p $n]
@@ -321,7 +325,7 @@ proc core::draw_mos {} {
     lappend blocks [list tsd_core_switch [block tsd_core_switch [list \
         [list channel top {VDD VB}] \
         [list row p $p] \
-        [list channel p_side [concat $cr CT3 CD TRB5 [lrange $tri 1 end] TSTB]] \
+        [list channel p_side [concat $cr CT3 CD TRB5 [lrange $tri 1 end] TSTB TSTI]] \
         [list channel n_side [concat $cr CD TRB5 [lrange $tri 1 end] TSTB VA]] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
