@@ -402,3 +402,77 @@ Fix
    The transient steps at most 200 ns. The peak supply current moved by 0.1 % at
    slow_highv (618.8 to 618.1 uA), every corner still read its state, and the bench took
    under a minute a corner.
+
+Test current short of VA at -40 C
+---------------------------------
+
+Symptom
+   With TEST high at -40 C the selected tap reached 0.601 V against VA at 0.609 to 0.614 V, and
+   TSD_N stayed high at every corner (schematic, RSEL high, 2.5 units of test current besides
+   the diode leg's unit).
+
+Cause
+   The test current is a mirror leg, so it is PTAT and weakest when the die is cold, where VA
+   is highest. The supply limit with every input at 0.7 VDD, TEST included, leaves room for
+   about 3 units of test current, not the 5 units that a cold tap would need against a full VA.
+
+Fix
+   TEST also steers the diode leg's unit from VA into VB, and QA keeps only MPK, about 1/170
+   of a unit, so VA drops by VT ln 170 in test mode. With 3 test units the tap leads VA by 56
+   to 63 mV at -40 C at every corner (0.650 V against 0.587 to 0.594 V, schematic), and the
+   supply in test mode with every input at 0.7 VDD is 19.2 uA at tt. M6 idles while HOT is
+   high, which pays for one of the three units.
+
+Test leg's idle nodes left the solver without a start
+-----------------------------------------------------
+
+Symptom
+   Fresh operating points of the macro failed at -40 C in bench step ("Transient op failed",
+   trouble in Q1) once the test units were added, and ran again with them removed.
+
+Cause
+   With TEST low, MTSW is off and the test units' cascode drain CT3 had no path but the off
+   switch, so CT3 and the mirror drain DT3 were set by subthreshold currents alone.
+
+Fix
+   MTPU holds CT3 at VDD while TEST is low, so the idle leg carries no current and has a
+   defined state. MTSW is drawn 1 um long, which keeps its leakage into VB at about 1 nA at
+   165 C.
+
+Half units of the string lost the operating point
+-------------------------------------------------
+
+Symptom
+   With the string drawn as 161 rppd units of 3.5 um (T1 at 138), bench step's first .dc
+   point at -40 C failed at tt, and 87 units of 3.5 um failed the same way. 161 units of 7 um
+   converged.
+
+Cause
+   Not found. Only the unit length differed between the decks that failed and the ones that
+   ran, so the rppd card at 3.5 um is the suspect.
+
+Fix
+   The string is back to 7 um units: 82 units with T1 at 70. The two sense units are 9.8 um
+   wide instead of 10 um, so that with the trim's 31 LSB of code 0 the string current times
+   its resistance is the same as before the trim, and the trips at code 0 stay at 125 C.
+
+KLU lost the sweeps at the hysteresis jumps
+-------------------------------------------
+
+Symptom
+   Bench sweep and bench step stopped at the release jump ("Timestep too small", trouble in
+   Q1) at tt on the schematic, and the retries from -40 C then failed too. Removing the test
+   units, or MPK, let the same deck through, so no single device was at fault.
+
+Cause
+   The jump leaves Newton's method without a start, and the fallbacks are sensitive to the
+   matrix ordering. The same deck with ngspice's Sparse 1.3 in place of KLU crossed every
+   jump.
+
+Fix
+   No configuration selects KLU. Bench sweep and bench step then met their rows at tt on the
+   schematic (trips 125.3 and 145.7 C, hystereses 17.0 and 16.6 C, no glitches). Supply ramps
+   and 1 us edges of TEST also stopped with "Timestep too small" at the default truncation
+   tolerance; every configuration sets trtol=1, which halved the time step of those
+   transients and ran them. The diode leg's two test switches (MNDS, MPDT) share one gate so
+   that CD is never left open during an edge.

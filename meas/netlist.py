@@ -2,6 +2,9 @@
 extraction step: continuation lines, one subcircuit's ports and body, and device lines."""
 import re
 
+# the core's mode inputs as every locked row judges it: TEST low, TRIM at code 0
+CORE_INPUTS_LOW = {"TEST": "0", **{f"TRIM[{bit}]": "0" for bit in range(6)}}
+
 
 class NetlistError(Exception):
     pass

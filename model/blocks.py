@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import netlist as reader
-from meas.netlist import NetlistError, device
+from meas.netlist import CORE_INPUTS_LOW, NetlistError, device
 from meas.wrdata import WaveError, read
 from model.tsd_model import COLD, HOT, ModelError
 
@@ -171,7 +171,7 @@ vdd VDD 0 {{vdd}}
 ven ENS 0 {{vdd}}
 ren ENS EN 1k
 {instance("xbias", text, "tsd_bias", {"VSS": "0", "VPB": "VPB_BIAS", "E2": "E2_BIAS"})}
-{instance("xcore", text, "tsd_core", {"VSS": "0", "RSEL": "0"})}
+{instance("xcore", text, "tsd_core", {"VSS": "0", "RSEL": "0", **CORE_INPUTS_LOW})}
 vreference VPB VPB_BIAS 0
 vemitter E2_BIAS E2 0
 cload TSD_N 0 2p

@@ -11,7 +11,8 @@ CELLS = """* cells
 xmn2 VPB X1 C2 VSS sg13_hv_nmos w=4u l=2u
 xmn1_0 X1 X1 VBN VSS sg13_hv_nmos w=4u l=2u
 .ends tsd_bias
-.subckt tsd_core VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1 w_hysteresis=2.95u
+.subckt tsd_core VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VPB VPC STARTUP E2
++ TSD_N X1 w_hysteresis=2.95u
 xmp1_0 D1 VPB VDD VDD sg13_hv_pmos w=10u l=10u
 xmpc1_0 X1 VPC D1 VDD sg13_hv_pmos w=10u l=2u
 .ends tsd_core
@@ -84,7 +85,8 @@ def test_null_response_fails():
 def test_break_splits_only_x1():
     bias, core = bias_loop.instances(CELLS)
     assert bias == "xbias VDD 0 EN VPB VPC STARTUP E2 X1 tsd_bias"
-    assert core == "xcore VDD 0 EN RSEL VPB VPC STARTUP E2 TSD_N X1_DRAIN tsd_core"
+    # TEST low and TRIM at code 0
+    assert core == "xcore VDD 0 EN RSEL 0 0 0 0 0 0 0 VPB VPC STARTUP E2 TSD_N X1_DRAIN tsd_core"
     deck = bias_loop.deck("/run/header.spice", "/run/cells.spice", bias, core).splitlines()
     assert "vbreak X1 X1_DRAIN dc 0 ac 1" in deck
     assert "ibreak 0 X1_DRAIN dc 0 ac 0" in deck
