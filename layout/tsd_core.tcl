@@ -38,9 +38,9 @@ namespace eval core {
         w_up         2
         w_down       1
         w_input_p    0.5
-        l_input_p    40
+        l_input_p    8
         w_input_n    0.5
-        l_input_n    80
+        l_input_n    32
         l_ready      20
         w_hold_p     0.5
         l_hold_p     40
@@ -59,8 +59,7 @@ namespace eval core {
         l_trim_1     52
         l_trim_0     104
         l_dump       1
-        w_test       7.5
-        l_keeper     100
+        w_test       6.25
         w_test_switch 2
     }
 
@@ -127,16 +126,14 @@ proc core::mirror_rows {} {
     return [cascoded $units]
 }
 
-# the fractional trim units too long for the mirror row, and the VA keeper
+# the fractional trim units too long for the mirror row
 proc core::trim_rows {} {
     variable size
     set units [list \
         MTR2 DR2 MTRC2 CR2 [list $size(w_trim_mid) $size(l_trim_2)] \
         MTR1 DR1 MTRC1 CR1 [list $size(w_trim_small) $size(l_trim_1)] \
         MTR0 DR0 MTRC0 CR0 [list $size(w_trim_small) $size(l_trim_0)]]
-    lassign [cascoded $units] mirror cascode
-    lappend mirror [list MPK p $size(w_input_p) $size(l_keeper) VA VPB VDD VDD]
-    return [list $mirror $cascode]
+    return [cascoded $units]
 }
 
 # mirror units on VPB and their cascodes on VPC: name drain cascode cascode_drain {w l}
@@ -306,7 +303,7 @@ proc core::draw_mos {} {
 
     lassign [trim_rows] mirror cascode
     lappend blocks [list tsd_core_trim [block tsd_core_trim [list \
-        [list channel top {VPB VDD VA}] \
+        [list channel top {VPB VDD}] \
         [list row mirror $mirror] \
         [list channel middle {DR2 DR1 DR0 VPC}] \
         [list row cascode $cascode] \
