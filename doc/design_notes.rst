@@ -414,14 +414,15 @@ Symptom
 Cause
    The test current is a mirror leg, so it is PTAT and weakest when the die is cold, where VA
    is highest. The supply limit with every input at 0.7 VDD, TEST included, leaves room for
-   about 3 units of test current, not the 5 units that a cold tap would need against a full VA.
+   about 2.5 units of test current, not the 5 units that a cold tap would need against a full
+   VA.
 
 Fix
-   TEST also steers the diode leg's unit from VA into VB, and QA keeps only MPK, about 1/170
-   of a unit, so VA drops by VT ln 170 in test mode. With 3 test units the tap leads VA by 56
-   to 63 mV at -40 C at every corner (0.650 V against 0.587 to 0.594 V, schematic), and the
-   supply in test mode with every input at 0.7 VDD is 19.2 uA at tt. M6 idles while HOT is
-   high, which pays for one of the three units.
+   TEST also steers the diode leg's unit from VA into VB, and VA is left to QA, which pulls it
+   down. At -40 C the tap stands at 0.557 to 0.588 V (schematic, the five corners), and VA falls
+   below it 55 to 75 us after TEST rises. M6 idles while HOT is high, which pays for one unit of
+   the test current. A keeper of 1/170 unit on VA was tried first; it set VA only 0.1 V lower
+   and stalled fresh operating points (entry below).
 
 Test leg's idle nodes left the solver without a start
 -----------------------------------------------------
@@ -456,23 +457,27 @@ Fix
    wide instead of 10 um, so that with the trim's 31 LSB of code 0 the string current times
    its resistance is the same as before the trim, and the trips at code 0 stay at 125 C.
 
-KLU lost the sweeps at the hysteresis jumps
--------------------------------------------
+Sweeps slowed and lost the running state
+----------------------------------------
 
 Symptom
-   Bench sweep and bench step stopped at the release jump ("Timestep too small", trouble in
-   Q1) at tt on the schematic, and the retries from -40 C then failed too. Removing the test
-   units, or MPK, let the same deck through, so no single device was at fault.
+   Bench sweep on the extracted blocks took over 12 minutes at tt and stopped when a fresh
+   operating point at 165 C landed off the running bias. A .dc sweep of the schematic from -40
+   to 165 C in 1 C steps took 72 s against 32 s without the new input stages, and the down
+   sweeps stopped at the release jump.
 
 Cause
-   The jump leaves Newton's method without a start, and the fallbacks are sensitive to the
-   matrix ordering. The same deck with ngspice's Sparse 1.3 in place of KLU crossed every
-   jump.
+   The input stages were drawn 0.5/40 um (PMOS) and 0.5/80 um (NMOS) to draw 22 nA at 0.7
+   VDD. A PMOS that long, on and with no drain current, doubled the Newton iterations of every
+   DC point (63,000 against 27,500 over the same sweep). The VA keeper MPK, 0.5/100 um, made
+   fresh operating points fail outright, and without it the same extracted deck ran.
+   Switching the solver from KLU to Sparse 1.3 let the schematic's jumps through but left the
+   extracted core's 145 C sweep on a wrong state, so it was no fix.
 
 Fix
-   No configuration selects KLU. Bench sweep and bench step then met their rows at tt on the
-   schematic (trips 125.3 and 145.7 C, hystereses 17.0 and 16.6 C, no glitches). Supply ramps
-   and 1 us edges of TEST also stopped with "Timestep too small" at the default truncation
-   tolerance; every configuration sets trtol=1, which halved the time step of those
-   transients and ran them. The diode leg's two test switches (MNDS, MPDT) share one gate so
-   that CD is never left open during an edge.
+   The input stages are 0.5/8 um and 0.5/32 um (about 0.1 uA at 0.7 VDD, threshold 0.52 VDD at
+   every corner), MPK is gone, and the solver is KLU as before. Bench sweep then ran whole on
+   the extracted blocks at tt in 187 s. The decks with 1 us TEST or EN edges set trtol=1
+   themselves, because at the default truncation tolerance those edges ended in "Timestep too
+   small". The diode leg's two test switches (MNDS, MPDT) share one gate so that CD is never
+   left open during an edge.
