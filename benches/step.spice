@@ -34,7 +34,17 @@ foreach r 0 1
   * rshunt lets Newton cross the jump at the release, where a fresh operating point fails
   option rshunt=1e11
   save v(vdd) v(tsd_n)
-  dc temp -40 165 1
+* 2.5 C steps place the runs well enough. a sweep that stops at a jump of the hysteresis
+* is run again on a shifted grid, from the 27 C solution
+  foreach step 2.5 2.3 2.7 2.1
+    dc temp -40 165 $step
+    let reached = length(v(tsd_n)) ge floor(205 / $step + 1e-6) + 1
+    if reached
+      break
+    end
+    option temp=27
+    op
+  end
   wrdata step_up_r$r v(vdd) v(tsd_n)
   let half = v(vdd)[0]/2
   meas dc step_trip{$r}_c when v(tsd_n)=$&half fall=1
@@ -43,7 +53,15 @@ foreach r 0 1
   set temp_released = "$&temp_released"
   set temp_tripped = "$&temp_tripped"
 
-  dc temp 165 -40 -1
+  foreach step 2.5 2.3 2.7 2.1
+    dc temp 165 -40 -$step
+    let reached = length(v(tsd_n)) ge floor(205 / $step + 1e-6) + 1
+    if reached
+      break
+    end
+    option temp=27
+    op
+  end
   wrdata step_down_r$r v(vdd) v(tsd_n)
   let half = v(vdd)[0]/2
   meas dc step_release{$r}_c when v(tsd_n)=$&half rise=1

@@ -64,12 +64,16 @@ foreach setting 0 1
         set signed_step = -$step
       end
 
-* a fresh operating point can land off the running bias: retry from the 27 C solution
+* a fresh operating point can land off the running bias, and a sweep can stop at a jump of
+* the hysteresis: retry from the 27 C solution on a shifted grid
       set good = 0
-      foreach attempt 1 2 3 4
-        dc temp $start $stop $signed_step
+      foreach scale 1 0.9 1.1 0.8
+        let grid = $signed_step * $scale
+        set grid = "$&grid"
+        dc temp $start $stop $grid
         let first = v(x1.e2)[0] / (3.0403e-4 * ($start + 273.15))
-        if first > 0.95 & first < 1.2
+        let reached = length(v(tsd_n)) ge floor(abs($stop - $start) / abs($grid) + 1e-6) + 1
+        if first > 0.95 & first < 1.2 & reached
           set good = 1
           break
         end
@@ -77,7 +81,7 @@ foreach setting 0 1
         op
       end
       if $good = 0
-        echo "sweep: no running bias at the start of the $kind $direction sweep"
+        echo "sweep: the $kind $direction sweep never ran whole from the running bias"
         quit 1
       end
       wrdata {$kind}_{$direction}_{$setting}.txt v(tsd_n) v(x1.xcore.hot) v(x1.e2) v(x1.xcore.vb) v(x1.xcore.va) v(vdd)
