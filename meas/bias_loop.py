@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas.netlist import NetlistError, instance
+from meas.netlist import CORE_TIED_LOW, NetlistError, instance
 from meas.wrdata import WaveError, read
 
 BIAS_CELL = "tsd_bias"
@@ -34,10 +34,11 @@ class LoopError(Exception):
 
 
 def instances(text):
-    """The two blocks wired as in tsd_top, except for X1, which the break splits."""
+    """The two blocks wired as in tsd_top, except for X1, which the break splits; the core's TEST
+    and TRIM inputs are tied low, as every bench ties them."""
     try:
         return (instance("xbias", text, BIAS_CELL, {"VSS": "0", "X1": FORWARD}),
-                instance("xcore", text, CORE_CELL, {"VSS": "0", "X1": BACK}))
+                instance("xcore", text, CORE_CELL, {"VSS": "0", "X1": BACK, **CORE_TIED_LOW}))
     except NetlistError as error:
         raise LoopError(str(error)) from None
 

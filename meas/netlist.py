@@ -7,6 +7,11 @@ class NetlistError(Exception):
     pass
 
 
+# tsd_core's test and trim inputs, tied to ground wherever a script instantiates the core on its
+# own: TEST low and TRIM[5:0] at code 0, as in every bench that does not exercise them
+CORE_TIED_LOW = {"TEST": "0", **{f"TRIM[{bit}]": "0" for bit in range(6)}}
+
+
 def logical_lines(text):
     """Netlist lines with '+' continuations joined onto the line they continue."""
     lines = []

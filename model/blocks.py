@@ -168,7 +168,7 @@ vdd VDD 0 {{vdd}}
 ven ENS 0 {{vdd}}
 ren ENS EN 1k
 {instance("xbias", text, "tsd_bias", {"VSS": "0", "VPB": "VPB_BIAS", "E2": "E2_BIAS"})}
-{instance("xcore", text, "tsd_core", {"VSS": "0", "RSEL": "0"})}
+{instance("xcore", text, "tsd_core", {"VSS": "0", "RSEL": "0", **reader.CORE_TIED_LOW})}
 vreference VPB VPB_BIAS 0
 vemitter E2_BIAS E2 0
 cload TSD_N 0 2p

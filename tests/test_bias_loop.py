@@ -11,7 +11,8 @@ CELLS = """* cells
 xmn2 VPB X1 C2 VSS sg13_hv_nmos w=4u l=2u
 xmn1_0 X1 X1 VBN VSS sg13_hv_nmos w=4u l=2u
 .ends tsd_bias
-.subckt tsd_core VDD VSS EN RSEL VPB VPC STARTUP E2 TSD_N X1 w_hysteresis=2.95u
+.subckt tsd_core VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VPB VPC
++ STARTUP E2 TSD_N X1 w_hysteresis=2.95u
 xmp1_0 D1 VPB VDD VDD sg13_hv_pmos w=10u l=10u
 xmpc1_0 X1 VPC D1 VDD sg13_hv_pmos w=10u l=2u
 .ends tsd_core
@@ -84,7 +85,7 @@ def test_null_response_fails():
 def test_break_splits_only_x1():
     bias, core = bias_loop.instances(CELLS)
     assert bias == "xbias VDD 0 EN VPB VPC STARTUP E2 X1 tsd_bias"
-    assert core == "xcore VDD 0 EN RSEL VPB VPC STARTUP E2 TSD_N X1_DRAIN tsd_core"
+    assert core == "xcore VDD 0 EN RSEL 0 0 0 0 0 0 0 VPB VPC STARTUP E2 TSD_N X1_DRAIN tsd_core"
     deck = bias_loop.deck("/run/header.spice", "/run/cells.spice", bias, core).splitlines()
     assert "vbreak X1 X1_DRAIN dc 0 ac 1" in deck
     assert "ibreak 0 X1_DRAIN dc 0 ac 0" in deck
@@ -101,6 +102,18 @@ def test_break_needs_x1_on_both_blocks():
         bias_loop.instances(CELLS.replace("+ X1\n", ""))
     with pytest.raises(bias_loop.LoopError, match="X1 is not a port of tsd_core"):
         bias_loop.instances(CELLS.replace("TSD_N X1 w_hysteresis", "TSD_N w_hysteresis"))
+
+
+def test_core_inputs_are_tied_low_whatever_their_order():
+    # TEST and each TRIM bit land on ground, so no gate of the core floats
+    reordered = CELLS.replace("TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VPB VPC\n+ STARTUP",
+                              "TRIM[0] VPB TRIM[1] TRIM[2] VPC TRIM[3] TRIM[4] TRIM[5] TEST\n+ STARTUP")
+    core = bias_loop.instances(reordered)[1]
+    assert core == "xcore VDD 0 EN RSEL 0 VPB 0 0 VPC 0 0 0 0 STARTUP E2 TSD_N X1_DRAIN tsd_core"
+    with pytest.raises(bias_loop.LoopError, match="TEST is not a port of tsd_core"):
+        bias_loop.instances(CELLS.replace(" TEST ", " "))
+    with pytest.raises(bias_loop.LoopError, match=r"TRIM\[3\] is not a port of tsd_core"):
+        bias_loop.instances(CELLS.replace(" TRIM[3] ", " "))
 
 
 def test_break_needs_both_cells_once():

@@ -11,7 +11,7 @@ import pytest
 DECK = Path(__file__).resolve().parents[1] / "benches" / "input_edge.spice"
 LOAD_UA = 3.3  # 1 MOhm across 3.3 V
 
-GOOD = """.subckt tsd_top VDD VSS EN RSEL TSD_N
+GOOD = """.subckt tsd_top VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TSD_N
 rload VDD VSS 1meg
 bpulse VDD VSS i = (v(EN) > 0.45 * v(VDD) && v(EN) < 0.55 * v(VDD)) ? 300u : 0
 be E2 VSS v = v(EN) > 0.5 * v(VDD) ? 0.07 : 0

@@ -198,6 +198,24 @@ def test_block_instances_follow_the_port_names():
         blocks.instance("xcore", cells, "tsd_core", {})
 
 
+def test_bias_run_ties_the_core_inputs_low(tmp_path, monkeypatch):
+    # the bias block run instantiates the whole core: TEST and TRIM[5:0] must sit on ground
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tsd_bias VDD VSS EN VPB VPC STARTUP E2 X1\n.ends\n"
+                       ".subckt tsd_core VDD VSS EN RSEL TEST TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] "
+                       "TRIM[0] VPB VPC STARTUP E2 TSD_N X1\n.ends\n")
+    decks = []
+
+    def stop(folder, name, deck):
+        decks.append(deck)
+        raise ModelError("stopped")
+
+    monkeypatch.setattr(blocks, "simulate", stop)
+    with pytest.raises(ModelError, match="stopped"):
+        blocks.bias(tmp_path, "header.spice", netlist)
+    assert "xcore VDD 0 EN 0 0 0 0 0 0 0 0 VPB VPC STARTUP E2 TSD_N X1 tsd_core" in decks[0].splitlines()
+
+
 def test_comparator_cell_out_of_the_extraction():
     text = blocks.comparator_cell(EXTRACTED).splitlines()
     assert text[0] == ".subckt tsd_comp VDD VSS ENB INP VA VPB VPC HOT"

@@ -214,7 +214,7 @@ crossings` runs the benches at the crossings of the ranges and writes `doc/cross
 |---|---|
 | `xschem/` | tsd_bias, tsd_comp and tsd_core schematics and symbols |
 | `netlist/tsd_top.spice` | the top level, written by hand |
-| `benches/` | ngspice decks: sweep, trip, trip_leak, trip_leak4, load, step, idd, startup, startup_band, input_edge, gummel; the crossings configuration |
+| `benches/` | ngspice decks: sweep, trip, trip_leak, trip_leak4, load, step, idd, startup, startup_band, input_edge, trim, trim_steps, test_mode, gummel; the crossings configuration |
 | `meas/` | the measurement scripts that the benches call, the netlist reader, the bias-loop bench and the crossings record |
 | `model/` | the trip model, its block runs, bench model and the mismatch shares |
 | `layout/` | the blocks' Magic scripts and their shared drawing procedures, the EXTBlock step, the extraction step and the rule scripts |
