@@ -2,12 +2,14 @@
 extraction step: continuation lines, one subcircuit's ports and body, and device lines."""
 import re
 
-# the core's mode inputs as every locked row judges it: TEST low, TRIM at code 0
-CORE_INPUTS_LOW = {"TEST": "0", **{f"TRIM[{bit}]": "0" for bit in range(6)}}
-
 
 class NetlistError(Exception):
     pass
+
+
+# tsd_core's test and trim inputs, tied to ground wherever a script instantiates the core on its
+# own: TEST low and TRIM[5:0] at code 0, as in every bench that does not exercise them
+CORE_TIED_LOW = {"TEST": "0", **{f"TRIM[{bit}]": "0" for bit in range(6)}}
 
 
 def logical_lines(text):
