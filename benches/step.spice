@@ -20,6 +20,17 @@ rrsel RSEL_DRV RSEL 1k
 x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 cload TSD_N 0 2p
 
+* the bias core's running point near the temperature t_ns where a sweep starts, as in bench
+* trim, or its stopped state for the runs that start with EN low, and Sparse in place of KLU:
+* with KLU and without node sets, fresh operating points and the release jumps failed on this
+* circuit
+.param t_ns=27
+.nodeset v(x1.vpb)={vdd-en_start*(0.900-0.31m*(t_ns-80))} v(x1.vpc)={en_start*(vdd-1.255-0.83m*(t_ns-80))}
++ v(x1.x1)={en_start*(1.367-2.33m*(t_ns-80))} v(x1.xbias.vbn)={en_start*(0.571-1.44m*(t_ns-80))}
++ v(x1.xbias.vnb)={en_start*(0.683-0.5m*(t_ns-80))} v(x1.xbias.c2)={en_start*(0.575-1.43m*(t_ns-80))}
++ v(x1.e2)={en_start*3.09e-4*(t_ns+273.15)} v(x1.startup)={en_start*0.015}
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,21 +41,14 @@ foreach r 0 1
   alterparam hot_ic=0
   reset
 
-  * trip and release from continued sweeps
-  * rshunt lets Newton cross the jump at the release, where a fresh operating point fails
+  * trip and release from continued sweeps, each from a reset circuit. the falling sweep starts
+  * at 150 C: a fresh operating point at 165 C, tripped, failed on this circuit
+  alterparam t_ns=-40
+  reset
+  * rshunt lets Newton cross the jump at the release
   option rshunt=1e11
   save v(vdd) v(tsd_n)
-* 2.5 C steps place the runs well enough. a sweep that stops at a jump of the hysteresis
-* is run again on a shifted grid, from the 27 C solution
-  foreach step 2.5 2.3 2.7 2.1
-    dc temp -40 165 $step
-    let reached = length(v(tsd_n)) ge floor(205 / $step + 1e-6) + 1
-    if reached
-      break
-    end
-    option temp=27
-    op
-  end
+  dc temp -40 165 1
   wrdata step_up_r$r v(vdd) v(tsd_n)
   let half = v(vdd)[0]/2
   meas dc step_trip{$r}_c when v(tsd_n)=$&half fall=1
@@ -53,15 +57,11 @@ foreach r 0 1
   set temp_released = "$&temp_released"
   set temp_tripped = "$&temp_tripped"
 
-  foreach step 2.5 2.3 2.7 2.1
-    dc temp 165 -40 -$step
-    let reached = length(v(tsd_n)) ge floor(205 / $step + 1e-6) + 1
-    if reached
-      break
-    end
-    option temp=27
-    op
-  end
+  alterparam t_ns=150
+  reset
+  option rshunt=1e11
+  save v(vdd) v(tsd_n)
+  dc temp 150 -40 -1
   wrdata step_down_r$r v(vdd) v(tsd_n)
   let half = v(vdd)[0]/2
   meas dc step_release{$r}_c when v(tsd_n)=$&half rise=1
@@ -72,6 +72,7 @@ foreach r 0 1
   alterparam en_start=0
   alterparam hot_ic=0
   alterparam first_edge=26u
+  alterparam t_ns=$temp_released
   reset
   option noinit
   option temp=$temp_released
@@ -84,6 +85,7 @@ foreach r 0 1
   alterparam en_start=1
   alterparam hot_ic=1
   alterparam first_edge=4u
+  alterparam t_ns=$temp_tripped
   reset
   option noinit
   option temp=$temp_tripped
@@ -93,6 +95,7 @@ foreach r 0 1
   wrdata step_tripped_r$r temp_c v(vdd) v(tsd_n) v(x1.xcore.hot) v(x1.xcore.dh) v(x1.e2) v(x1.xbias.vbn) v(x1.xbias.c2) v(x1.xcore.va) v(x1.xcore.hold)
 
   * tripped inside the band, 10 C above the release
+  alterparam t_ns=$temp_band
   reset
   option noinit
   option temp=$temp_band

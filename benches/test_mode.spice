@@ -3,12 +3,13 @@ bamvane test mode: TEST trips TSD_N at 27 C and -40 C, and a TEST pulse inside t
 
 * each transient starts with EN and TEST low. EN rises at 2 us in 1 us and the power-up hold
 * runs for about 10 us; TSD_N is read at 24 us. TEST rises at 25 us in 1 us and TSD_N is read
-* 50 us after TEST began to rise; TEST falls at 76 us in 1 us, which restarts the hold, and TSD_N
+* 140 us after TEST began to rise, because at -40 C VA takes up to about 75 us to fall below the
+* tap; TEST falls at 176 us in 1 us, which restarts the hold, and TSD_N
 * is read 30 us after TEST began to fall, having stayed high from 3 us after that. the third run
 * sits at the measured trip - 15 C at RSEL low, inside the hysteresis band, where only the hold
 * clears the hysteresis that the test switched on
-.param t_test=25u t_off=76u
-.csparam before_s={t_test-1u} test_s={t_test} tested_s={t_test+50u} off_s={t_off}
+.param t_test=25u t_off=176u
+.csparam before_s={t_test-1u} test_s={t_test} tested_s={t_test+140u} off_s={t_off}
 .csparam quiet_s={t_off+3u} after_s={t_off+30u} stop_s={t_off+31u}
 vdd VDD 0 {vdd}
 ven ENS ENDC pwl(0 0 2u 0 3u {vdd})

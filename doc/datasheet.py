@@ -87,6 +87,8 @@ PORTS = [
     ("VDD, VSS", "supply", "2.7 to 3.6 V"),
     ("EN", "input", "high runs the macro, low stops every current and holds TSD_N high"),
     ("RSEL", "input", "low selects the 125 C trip, high the 145 C trip"),
+    ("TRIM[5:0]", "input", "trim code, two's complement; 0 is the untrimmed macro, a higher code trips hotter"),
+    ("TEST", "input", "high trips the macro at any temperature from -40 C through a test current into the string"),
     ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail"),
 ]
 
@@ -821,7 +823,8 @@ def write_markdown(inputs, out):
                      f"{run_text(main, load.worst)}).")
 
     put("## Ports", "", table(["port", "direction", "function"], PORTS), "",
-        "EN and RSEL are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD. Each of their edges "
+        "EN, RSEL, TRIM[5:0] and TEST are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD, and "
+        "none draws current while it sits at a rail. Each edge of EN and RSEL "
         "may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have "
         "no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, "
         "most while EN falls. After EN rises "
@@ -829,6 +832,22 @@ def write_markdown(inputs, out):
         "until then. A dip of the supply below about 1.3 V (at 125 C) restarts that hold.", "",
         "TSD_N drives a load of up to 2 pF with 1 uA pulled to VDD or to VSS, and every testbench loads it "
         f"with 2 pF. {load_text}", "")
+
+    put("## Trim and test", "",
+        "TRIM[5:0] scales the sense current, and so VB and both taps, by fractional units of the sense "
+        "leg, each switched at its drain between the string and VSS. A step of the code moves the 125 C "
+        "trip by about 0.35 C and the 145 C trip by about 0.27 C, monotonically, and the codes reach about "
+        "11 C each way at 125 C (bench trim_steps at the five corners). Code 0 is the macro that every "
+        "untrimmed row judges. A product is trimmed at one probe temperature near 125 C: for each trial "
+        "code EN is held low for 10 us and TSD_N is read 20 us after EN rises, and a successive "
+        "approximation ends on the code whose trip is nearest 125 C; one code serves both RSEL settings. "
+        "That search does not yet reach its targets (0.5 C at 125 C, 1.5 C at 145 C), because the "
+        "comparator is read too soon after the power-up hold; see signoff/pending.", "",
+        "TEST steers 2.5 mirror units of test current and the VA leg's own unit into the string, so the "
+        "selected tap rises above VA at any temperature from -40 C and TSD_N falls within about 4 us (bench "
+        "test_mode). TEST falling restarts the power-up hold, which clears the hysteresis that the test "
+        "switched on, so TSD_N reads the die again after about 10 us. In test mode, with every input at "
+        "0.7 VDD, the supply current is that of row supply_current_levels.", "")
 
     put("## Operating conditions", "",
         "The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The temperature sweeps are "

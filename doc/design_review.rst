@@ -522,6 +522,102 @@ below 0.01 V; 1 ms ramps down to 0 to 1 V and back kept TSD_N at VDD wherever VD
 12.5 us after a ramp and after EN at the worst corner, 5.4e-4 uA with EN low at tt); DRC, LVS and
 the project's rule scripts passed on the core with the detector.
 
+Review of the trim and test modes
+---------------------------------
+
+The plan for TRIM[5:0] and TEST came with four cases of its own (R11-5 to R11-8), which shaped
+the circuit. The circuit was then broken by a reader with no part in it, on the schematic, with
+trims at the corners, mismatch seeds, the crossings, doubled leakage and TEST pulses; R13-1 to
+R13-3 are that reader's cases. R13-4 came from bench trim itself. The status figures name their
+runs; "schematic" means the core's schematic with the bias core's, "extracted" both drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R11-5
+     - one trim code for both settings: a change of VB_sel moves the 145 C trip about 0.77 as
+       far as the 125 C trip, so with the untrimmed difference of 21 C the 145 C trip stays
+       about 1 C off after a 125 C trim
+     - a 145 C target within 1 C is out of reach with one code
+     - a ratio trim (the sense current scaled by the code), a 145 C target of 1.5 C, and T1 moved
+       so that the typical difference is 20.5 C rather than the plan's 20.0 C (R13-1)
+     - rows trim_145 and trim_145_mismatch
+     - T1 at 70 of 82 units: 125.38 and 145.88 C at tt (bench model's transistor trips,
+       extracted). The trimmed rows are open (R13-4)
+   * - R11-6
+     - a trim that switches string units puts a 1 to 4 kOhm switch in series with the string
+       current, a 0.7 C step is below that resistance, and code 0 moves with the corner
+     - trim non-monotonic and corner-dependent
+     - fractional sense units (MTR5 to MTR0, 16 LSB = 2.5/30 um) with cascodes, each switched at
+       its drain between VB (PMOS) and VSS (NMOS); the two switches of a bit share one gate,
+       so the cascode drain is never left open
+     - rows trim_step, trim_range_up, trim_range_down, trim_monotonic at the five corners
+     - met on the schematic: steps 0.343 to 0.346 C, ranges +10.54 to +10.86 C and -10.98 to
+       -11.03 C, monotonic at both settings (bench trim_steps, five corners)
+   * - R11-7
+     - five bits cannot give at most 0.7 C a step and 9.5 C each way at both trips
+     - range or step missed at one setting
+     - six bits, about 0.35 C a step at 125 C and 0.27 C at 145 C
+     - as R11-6
+     - as R11-6
+   * - R11-8
+     - a probe inside the hysteresis band: once a trial code trips, the hysteresis holds it, so
+       a search ends on the lowest code; a TEST pulse at 110 C leaves TSD_N low until the die
+       cools by about 3 C
+     - trim search and test mode latched by the hysteresis
+     - each trial starts with 10 us of EN low and reads TSD_N 20 us after EN rises; HOLD is
+       NOR(RDY, TEST), and TEST empties RDY, so TEST's fall restarts the power-up hold
+     - bench trim; row test_mode_band
+     - test mode met (bench test_mode, five corners, schematic and extracted); the search is
+       open (R13-4)
+   * - R13-1
+     - fast, Q2's leakage doubled: code 8 trims the 125 C trip to 125.14 C and leaves the 145 C
+       trip at 143.40 C, 1.60 C low, and 1.67 to 1.84 C low over ten seeds, because the leakage
+       pulls the 145 C trip further than a 125 C trim can follow
+     - a stated target missed in every sample
+     - T1 at 70 of 82 units instead of 6/7 of VB, which moves the typical difference from 20.0
+       to 20.5 C and every trimmed 145 C error by about +0.5 C
+     - make trim (the search at twice the leakage)
+     - the difference is 20.46 C at tt on the schematic (comparator inputs crossing); make trim
+       is not recorded yet (signoff/pending)
+   * - R13-2
+     - the drawn core lacked every new device while tsd_top already passed TEST and TRIM to it
+     - every row on the extracted core blocked
+     - the core's layout draws the trim units beside the sense units in the mirror row, the
+       small units in a row of their own, and the switches, buffers and input stages in blocks
+       of their own; TEST and TRIM are labelled at the edge
+     - signoff/tsd_core.toml (DRC, LVS, row trip_125_core)
+     - met: SIGNOFF PASS, trip_125_core 125.4, 127.9 and 123.6 C at tt, slow and fast
+   * - R13-3
+     - tt, 110 C, 1 us TEST edges: VPC dips 114 mV at TEST's rise and rises 80 mV at its fall,
+       because the test units switch from no current, and the transient stopped with "timestep
+       too small" at the bench options
+     - robustness and run time, not function
+     - none in the circuit: keeping the test units running and dumping them to VSS would cost
+       2.5 uA with TEST low. The decks with TEST edges run at trtol=1 and with a 50 ns maximum
+       step, and MTPU holds the idle leg at VDD
+     - bench test_mode
+     - met: TSD_N falls and returns at every corner (bench test_mode)
+   * - R13-4
+     - the production search at tt reads code 2 (trimmed +0.65 C) where code 0 (124.92 C) is
+       nearest: when the hold ends, the comparator's first stage is still recovering from a
+       30 mV start-up overdrive, HOT rises although VB_sel - VA is -1.8 mV, and the hysteresis
+       latches it. At fast VB_sel - VA is still 16 mV off when the hold ends (trimmed +2.45 C).
+       At slow a 1 mV overdrive has not flipped the comparator by the read (-0.75 C)
+     - the trimmed rows are missed at every corner
+     - not made yet. The hysteresis leg must stay off for a few microseconds after the hold, so
+       that a false HOT at the hold's end cannot latch, and the hold must outlast the bias
+       settling at fast
+     - rows trim_125, trim_145, trim_125_mismatch, trim_145_mismatch
+     - open (signoff/pending), schematic figures from bench trim at the five corners
+
 Unit Gummel run (DR11)
 ----------------------
 

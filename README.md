@@ -34,6 +34,8 @@ extractions.
 | VDD, VSS | supply | 2.7 to 3.6 V |
 | EN | input | high runs the macro; low stops every current, holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
+| TRIM[5:0] | input | trim code, two's complement: about 0.35 C a step at 125 C, code 0 untrimmed, a higher code trips hotter |
+| TEST | input | high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail, up to 2 pF with 1 uA pulled to either rail |
 
 EN and RSEL are 3.3 V CMOS inputs. Each enters a buffer whose first stage switches at 0.51 to
@@ -146,11 +148,11 @@ layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 512.7
 | tsd_core group | arrangement |
 |---|---|
 | PMOS mirror row on VPB | dummy, MT, MPD, MPT x2, MP1 x4, MTR5, MPS, MTR4, MP2, MTR3, MPS, MTR5, MP1 x4, MPT x2, MPH, M6, dummy: MP2 at the centroid of the sense units, of MP1's eight, of the test units and of MTR5's two, so the 8:1 ratio of the pair's currents and the larger trim steps lie in one row; the cascodes in a second row in the same order |
-| trim row | MTR2, MTR1, MTR0 (30 to 104 um long) and the VA keeper MPK in a row of their own, their cascodes below |
+| trim row | MTR2, MTR1, MTR0 (52 to 104 um long) in a row of their own, their cascodes below |
 | comparator | input pair and load each split in two and placed ABBA, with dummies, the pair in its own n-well on TAIL |
-| rppd string and R1 | one array of 261 half units and 26 dummies in seven rows, each group mirrored through the array's centre, T1 taken inside the array |
+| rppd string and R1 | one array of 82 and 50 units with dummies in three rows, each group mirrored through the array's centre, T1 taken inside the array |
 | VA array | 16 npn13G2 in a 4 by 4 block inside a substrate tie ring |
-| logic and supply-dip detector | the tap switches, the hold and the output in two rows; the trim and test switches, and the trim and test buffers, in two blocks of two rows; the long input stages of EN, RSEL, TEST and TRIM in a block of one PMOS and two NMOS rows; the dip inverter in a block of its own, its n-well on STORED |
+| logic and supply-dip detector | the tap switches, the hold and the output in two rows; the trim and test switches, and the trim and test buffers, in two blocks of two rows; the input stages of EN, RSEL, TEST and TRIM in a block of one PMOS and two NMOS rows; the dip inverter in a block of its own, its n-well on STORED |
 | capacitors | CINP, CRDY and CVA stacked over the VA array |
 
 ![drawn bias core](doc/tsd_bias_layout.png)
