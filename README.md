@@ -140,8 +140,8 @@ Both blocks are drawn by short Magic scripts, `layout/tsd_core.tcl` and `layout/
 which place the kit's devices and wire them with the procedures of `layout/draw.tcl` (rectangles,
 vias, pins, straps, tie rings, and rows of MOS devices strapped to channel tracks). `make layout`
 writes `build/gds/tsd_core.gds` and `build/gds/tsd_bias.gds`, and adds to the core the EXTBlock
-layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 512.7 by 266.8 um
-(136,760 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
+layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 493.6 by 266.8 um
+(131,680 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
 
 ![drawn core](doc/tsd_core_layout.png)
 
