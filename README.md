@@ -3,7 +3,8 @@
 Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, built from the
 kit's sg13_hv devices. Its active-low flag TSD_N falls when the die rises past 125 C, or past
 145 C with RSEL high, and rises again on cooling 10 to 25 C lower. It runs from 2.7 to 3.6 V and
-is specified from -40 to 150 C, with its sweeps carried to 165 C. Every trip figure is untrimmed.
+is specified from -40 to 150 C, with its sweeps carried to 165 C. Every trip figure is untrimmed
+(TRIM at code 0) unless it says otherwise.
 
 A PTAT current from a dVBE core on npn13G2 arrays flows into an rppd string and gives VB, which
 rises with temperature. A comparator with a PMOS input pair compares the selected tap with VA,
@@ -38,13 +39,24 @@ extractions.
 | TEST | input | high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail, up to 2 pF with 1 uA pulled to either rail |
 
-EN and RSEL are 3.3 V CMOS inputs. Each enters a buffer whose first stage switches at 0.51 to
-0.52 VDD over the corners and draws under 0.5 uA with its input at 0.3 or 0.7 VDD, so levels of
-0.3 and 0.7 VDD are read correctly. Each edge may take up to 1 ms from rail to rail. The buffers
+TRIM[5:0] scales the sense current, and so both taps, through fractional units of the sense leg
+(MTR5 to MTR0, 16 LSB is a 2.5/30 um device) with their own cascodes, each switched at its drain
+between VB and VSS, so no switch sits in series with a current that sets VB. The string gets
+31 - code LSB of trim current, about 0.35 C a step at 125 C and 0.27 C at 145 C, and about 11 C
+each way at 125 C. TEST steers 2.5 units of test current and the diode leg's unit into VB and
+leaves VA to QA, so the selected tap rises above VA at any temperature from -40 C; TEST also
+empties RDY and holds HOLD low, so its fall restarts the power-up hold. The production search
+of the trim code does not reach its targets yet (signoff/pending, doc/design_review.rst R13-4).
+
+EN, RSEL, TRIM[5:0] and TEST are 3.3 V CMOS inputs. Each enters a buffer whose first stage
+switches at 0.51 to 0.52 VDD over the corners and draws about 0.1 to 0.2 uA with its input at
+0.7 VDD, so levels of 0.3 and 0.7 VDD are read correctly. Each edge of EN and RSEL may take up to
+1 ms from rail to rail. The buffers
 have no hysteresis, so while a slow edge passes the threshold the supply current rises for a
 while, most while EN falls (rows input_edge and input_edge_current). The shutdown current is
-stated with EN at VSS. With EN at 0.3 VDD the two enable stages draw about 0.4 uA, and with EN low
-the range buffer draws nothing whatever the level of RSEL. After EN rises, after a supply ramp
+stated with EN at VSS. With EN at 0.3 VDD the two enable stages draw a little current (not
+measured since the core's stage was narrowed), and with EN low the range buffer draws nothing
+whatever the level of RSEL. After EN rises, after a supply ramp
 with EN tied high, or after the supply dips below about 1.3 V, HOT is held low for about 10 us
 from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
 hysteresis switch is driven from HOT inside the core, so nothing hung on the TSD_N pin enters
