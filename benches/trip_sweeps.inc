@@ -28,12 +28,14 @@ set low_level = "$&low_level"
 * inputs on the rails, then at the level limits when asked: en at 0.7 vdd, rsel at 0.3 or 0.7 vdd
 let checking = v(encheck) gt 0.5
 set checking = "$&checking"
+set en_drive = $supply
 foreach low 0 1
   if $low = 1
     if $checking = 0
       break
     end
     alter ven dc = $high_level
+    set en_drive = $high_level
     set drive = low
   else
     set drive = high
@@ -42,14 +44,18 @@ foreach low 0 1
     if $setting = 1
       if $low = 1
         alter vrsel dc = $high_level
+        set rsel_drive = $high_level
       else
         alter vrsel dc = $supply
+        set rsel_drive = $supply
       end
     else
       if $low = 1
         alter vrsel dc = $low_level
+        set rsel_drive = $low_level
       else
         alter vrsel dc = 0
+        set rsel_drive = 0
       end
     end
     foreach fine 0 1
@@ -65,8 +71,15 @@ foreach low 0 1
         set step = 0.25
       end
 
-* a fresh operating point can land off the running bias, and a sweep can stop at a jump of
-* the hysteresis: retry from the 27 C solution on a shifted grid
+* each sweep starts from a reset circuit with node sets at its first temperature, and the
+* input levels applied again. a fresh operating point can land off the running bias, and a
+* sweep can stop at a jump of the hysteresis: retry from the 27 C solution on a shifted grid
+      alterparam t_ns = $start
+      reset
+      option numdgt=8
+      option rshunt=1e11
+      alter ven dc = $en_drive
+      alter vrsel dc = $rsel_drive
       set good = 0
       foreach scale 1 0.9 1.1 0.8
         let grid = $step * $scale
