@@ -64,6 +64,13 @@ the hysteresis loop (row load_shift).
 
 ## Results
 
+The table below was made before TRIM and TEST were added, and has not been run again on the
+present circuit in full: the core's string, sense units and input stages have changed since. On
+the present circuit, bench model at tt on both extractions gives rising trips of 125.38 and
+145.88 C (model 125.28 and 145.82 C, hystereses 17.0 and 16.7 C), bench idd gives 16.8 uA, and
+signoff/tsd_core.toml's trip_125_core gives 125.4, 127.9 and 123.6 C at tt, slow and fast. The
+trim and test figures are in doc/design_review.rst (R11-5 to R13-4) and signoff/pending.
+
 The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit 22bf94a,
 at the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V),
 fast_lowv (ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates both drawn blocks
