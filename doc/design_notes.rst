@@ -481,3 +481,23 @@ Fix
    themselves, because at the default truncation tolerance those edges ended in "Timestep too
    small". The diode leg's two test switches (MNDS, MPDT) share one gate so that CD is never
    left open during an edge.
+
+Sweeps still stop in some mismatch samples
+------------------------------------------
+
+Symptom
+   With the trim and test circuit on both extractions, bench sweep stopped at the release jump
+   of RSEL high ("Timestep too small", trouble in Q2) in 3 of the first 20 mismatch samples at
+   tt, in the fine falling sweep at 128.8 C, and any ngspice error voids the run. With KLU and
+   fixed node sets 8 of the first 17 samples stopped. Bench step stopped the same way at tt, and
+   one sweep took 6 to 10 minutes against 3 minutes before.
+
+Cause
+   Not found. Fresh operating points of the new circuit start on a singular matrix at the
+   string's lowest node, and the fallbacks that follow depend on the solver and the node sets.
+
+Fix
+   Partial. Every sweep of benches sweep, trip, load and step now starts from a reset circuit,
+   on Sparse, with node sets that follow the sweep's first temperature, as the trim benches do.
+   That ran every corner of bench sweep and 17 of its first 20 samples. The rows that still
+   lose a sample stand in signoff/pending.
