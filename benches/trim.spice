@@ -28,11 +28,7 @@ x1 VDD 0 EN RSEL TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSD_N tsd_top
 * (lines fitted at 80 and 103 C, tt): the fixed values of the other benches sit 60 to 80 mV off at
 * 104 C, where a fresh operating point of a mismatch sample failed outright and one from these
 * values converged. every analysis sets t_ns with alterparam before its reset
-.param t_ns=27
-.nodeset v(x1.vpb)={vdd-0.900+0.31m*(t_ns-80)} v(x1.vpc)={vdd-1.255-0.83m*(t_ns-80)}
-+ v(x1.x1)={1.367-2.33m*(t_ns-80)} v(x1.xbias.vbn)={0.571-1.44m*(t_ns-80)}
-+ v(x1.xbias.vnb)={0.683-0.5m*(t_ns-80)} v(x1.xbias.c2)={0.575-1.43m*(t_ns-80)}
-+ v(x1.e2)={3.09e-4*(t_ns+273.15)} v(x1.startup)=0.015
+.include benches/running_point.inc
 
 * the Sparse solver in place of the configuration's KLU: with KLU every fresh operating point of
 * this circuit starts on a singular matrix (node x1.xcore.rsn[1]) and leans on gmin stepping,

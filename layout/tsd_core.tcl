@@ -249,7 +249,7 @@ proc core::buffer_rows {} {
     return [list $p $n]
 }
 
-# the long input stages of EN, RSEL, TEST and TRIM; the NMOS in two rows
+# the input stages of EN, RSEL, TEST and TRIM; the NMOS in two rows
 proc core::input_rows {} {
     variable size
     variable trim_bits
