@@ -14,9 +14,11 @@ cload TSD_N 0 2p
 vload TSD_N LOAD 0
 iload LOAD 0 0
 
-* the bias core's running point near the temperature t_ns where a sweep starts (as in bench
-* trim), set before each reset, and Sparse in place of KLU: with KLU and fixed node sets, fresh
-* operating points and the release jumps failed on this circuit in some mismatch samples
+* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot) where an operating point is sought, which every analysis sets before its reset
+* (benches/running_point.py, doc/design_notes.rst "Fresh operating points"), and Sparse in place
+* of the configuration's KLU: with KLU and fewer node sets, fresh operating points and the
+* release jumps failed on this circuit in some mismatch samples
 .include benches/running_point.inc
 .option sparse
 
@@ -29,9 +31,18 @@ option numdgt=8
 option rshunt=1e11
 
 * running operating points for the point checks, as in bench trip
+* each from a reset circuit with the node sets at its temperature
+alterparam t_ns = 125
+reset
+option numdgt=8
+option rshunt=1e11
 dc temp 125 165 40
 wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
 foreach t -40 30 85 125
+  alterparam t_ns = $t
+  reset
+  option numdgt=8
+  option rshunt=1e11
   option temp=$t
   op
   wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
@@ -62,6 +73,9 @@ foreach setting 0 1
 * operating point can land off the running bias, and a sweep can stop at a jump of the
 * hysteresis: retry from the 27 C solution on a shifted grid
     alterparam t_ns = $start
+    alterparam ns_rs = $setting
+    let tripped = 1 - $rising
+    alterparam ns_hot = $&tripped
     reset
     option numdgt=8
     option rshunt=1e11
@@ -116,6 +130,9 @@ foreach setting 0 1
       set step = -0.1
     end
     alterparam t_ns = $start
+    alterparam ns_rs = $setting
+    let tripped = 1 - $rising
+    alterparam ns_hot = $&tripped
     reset
     option numdgt=8
     option rshunt=1e11

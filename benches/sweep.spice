@@ -10,9 +10,11 @@ cload TSD_N 0 2p
 x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 * start every operating point near the running bias; the post script checks that it got there
-* the bias core's running point near the temperature t_ns where a sweep starts (as in bench
-* trim), set before each reset, and Sparse in place of KLU: with KLU and fixed node sets, fresh
-* operating points and the release jumps failed on this circuit in some mismatch samples
+* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot) where an operating point is sought, which every analysis sets before its reset
+* (benches/running_point.py, doc/design_notes.rst "Fresh operating points"), and Sparse in place
+* of the configuration's KLU: with KLU and fewer node sets, fresh operating points and the
+* release jumps failed on this circuit in some mismatch samples
 .include benches/running_point.inc
 .option sparse
 
@@ -27,9 +29,18 @@ option rshunt=1e11
 * running operating points, each from a plain .op up to 125 C
 * a fresh operating point at 165 C, beyond the npn13G2 card's range, can fail to converge, so
 * that one is reached from 125 C
+* each from a reset circuit with the node sets at its temperature
+alterparam t_ns = 125
+reset
+option numdgt=8
+option rshunt=1e11
 dc temp 125 165 40
 wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
 foreach t -40 30 85 125
+  alterparam t_ns = $t
+  reset
+  option numdgt=8
+  option rshunt=1e11
   option temp=$t
   op
   wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
@@ -71,6 +82,9 @@ foreach setting 0 1
 * operating point can land off the running bias, and a sweep can stop at a jump of the
 * hysteresis: retry from the 27 C solution on a shifted grid
       alterparam t_ns = $start
+      alterparam ns_rs = $setting
+      let tripped = 1 - $rising
+      alterparam ns_hot = $&tripped
       reset
       option numdgt=8
       option rshunt=1e11

@@ -29,10 +29,9 @@ cload TSD_N 0 2p
 
 x1 VDD 0 EN RSEL TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSD_N tsd_top
 
-* the bias core's running point, near the temperature t_ns where an operating point is sought
-* (lines fitted at 80 and 103 C, tt): the fixed values of the other benches sit 60 to 80 mV off at
-* 104 C, where a fresh operating point of a mismatch sample failed outright and one from these
-* values converged. every analysis sets t_ns with alterparam before its reset
+* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot) where an operating point is sought, which every analysis sets before its reset
+* (benches/running_point.py, doc/design_notes.rst "Fresh operating points")
 .include benches/running_point.inc
 
 * the Sparse solver in place of the configuration's KLU: with KLU every fresh operating point of
@@ -56,8 +55,10 @@ set to = 145
 foreach rising 1 0
   if $rising = 1
     alterparam t_ns = $from
+    alterparam ns_hot = 0
   else
     alterparam t_ns = $top
+    alterparam ns_hot = 1
   end
   reset
   option rshunt=1e11

@@ -27,10 +27,9 @@ cload TSD_N 0 2p
 
 x1 VDD 0 EN RSEL TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSD_N tsd_top
 
-* the bias core's running point, near the temperature t_ns where an operating point is sought
-* (lines fitted at 80 and 103 C, tt): the fixed values of the other benches sit 60 to 80 mV off at
-* 104 C, where a fresh operating point of a mismatch sample failed outright and one from these
-* values converged. every analysis sets t_ns with alterparam before its reset
+* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot) where an operating point is sought, which every analysis sets before its reset
+* (benches/running_point.py, doc/design_notes.rst "Fresh operating points")
 .include benches/running_point.inc
 
 * the Sparse solver in place of the configuration's KLU: with KLU every fresh operating point of
@@ -73,6 +72,8 @@ foreach setting 0 1
       set from = "$&value"
     end
     alterparam t_ns = $from
+    alterparam ns_rs = $setting
+    alterparam ns_hot = 0
     reset
     option numdgt=8
 * 100 Gohm from every node lets Newton cross the jumps of the hysteresis (trip_sweeps.inc)

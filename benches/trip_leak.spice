@@ -19,9 +19,11 @@ x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 vleak x1.xbias.c2 LEAK 0
 xleak1 LEAK 0 leak_units
 
-* the bias core's running point near the temperature t_ns where a sweep starts (as in bench
-* trim), set before each reset, and Sparse in place of KLU: with KLU and fixed node sets, fresh
-* operating points and the release jumps failed on this circuit in some mismatch samples
+* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot) where an operating point is sought, which every analysis sets before its reset
+* (benches/running_point.py, doc/design_notes.rst "Fresh operating points"), and Sparse in place
+* of the configuration's KLU: with KLU and fewer node sets, fresh operating points and the
+* release jumps failed on this circuit in some mismatch samples
 .include benches/running_point.inc
 .option sparse
 

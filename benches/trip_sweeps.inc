@@ -10,9 +10,18 @@ option rshunt=1e11
 * running operating points for the point checks
 * a fresh operating point at 165 C, beyond the npn13G2 card's range, can fail to converge, so
 * that one is reached from 125 C
+* each from a reset circuit with the node sets at its temperature
+alterparam t_ns = 125
+reset
+option numdgt=8
+option rshunt=1e11
 dc temp 125 165 40
 wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
 foreach t -40 30 85 125
+  alterparam t_ns = $t
+  reset
+  option numdgt=8
+  option rshunt=1e11
   option temp=$t
   op
   wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
@@ -75,6 +84,8 @@ foreach low 0 1
 * input levels applied again. a fresh operating point can land off the running bias, and a
 * sweep can stop at a jump of the hysteresis: retry from the 27 C solution on a shifted grid
       alterparam t_ns = $start
+      alterparam ns_rs = $setting
+      alterparam ns_hot = 0
       reset
       option numdgt=8
       option rshunt=1e11
