@@ -501,3 +501,37 @@ Fix
    on Sparse, with node sets that follow the sweep's first temperature, as the trim benches do.
    That ran every corner of bench sweep and 17 of its first 20 samples. The rows that still
    lose a sample stand in signoff/pending.
+
+Fresh operating points
+----------------------
+
+Symptom
+   In the CI run of commit dc9246d, bench trip of signoff/tsd_core.toml had no value at tt: the
+   fresh operating point of its fine sweep at RSEL high, 118.5 C, failed through dynamic gmin,
+   true gmin and source stepping and the transient operating point ("Timestep too small", trouble
+   in Q1). With the same deck, the fresh operating point at 118 C converged in 3,734 iterations,
+   and at 118.5 C with KLU, with gmin at 1e-10, or without node sets it converged too.
+
+Cause
+   Found in part, from single-deck runs at tt on the extracted core. Every fresh operating point of
+   the macro, from node sets on the bias core alone, went through gmin stepping (about 3,700
+   iterations; the circuit before the trim, commit 0fb3f51, took about 2,500): its first Newton
+   step came out NaN on every node. On the core alone with ideal bias sources the first step was
+   NaN with a node shunt of 1e-9 S or less and finite with 1e-6 S, so the matrix of that first step
+   is nearly singular; without the new trim, test and hold devices it was finite, and any one of
+   those groups brought the NaN back. Which solutions then fail is chaotic: a fresh operating point
+   from the exact solution at 110 C as node sets still needed source stepping, and one from the
+   solution at 118 C converged at 118.5 C in 15 iterations. Outside the fresh points, the jumps of
+   the hysteresis fail the same way: Newton from the last point of the old state did not reach the
+   new one in 2,000 iterations, and the fallbacks start afresh. Skipping gmin stepping for source
+   stepping alone (gminsteps=0) helped some of those points and left others to the transient
+   operating point, whose result need not be a DC solution, so it was dropped.
+
+Fix
+   Partial. benches/running_point.inc, typed out by benches/running_point.py from solved points
+   of the extractions at tt, sets every named node of the macro on a line in temperature, for the
+   released and the tripped state and either RSEL setting; each analysis of the benches sets
+   the temperature and state it starts in. Fresh operating points at tt then converged in 15 to
+   30 Newton iterations from -40 to 100 C in place of about 3,700, and at fast and slow at most
+   temperatures below 100 C. Between 105 and 125 C and at the jumps they still fall back on the
+   homotopies. Which runs still fail is listed in signoff/pending.
