@@ -14,7 +14,7 @@ cload TSD_N 0 2p
 vload TSD_N LOAD 0
 iload LOAD 0 0
 
-* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* node sets on the named nodes of the macro, near the temperature t_ns and the state (ns_rs,
 * ns_hot) where an operating point is sought, which every analysis sets before its reset
 * (benches/running_point.py, doc/design_notes.rst "Fresh operating points"), and Sparse in place
 * of the configuration's KLU: with KLU and fewer node sets, fresh operating points and the

@@ -10,7 +10,7 @@ cload TSD_N 0 2p
 x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 
 * start every operating point near the running bias; the post script checks that it got there
-* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* node sets on the named nodes of the macro, near the temperature t_ns and the state (ns_rs,
 * ns_hot) where an operating point is sought, which every analysis sets before its reset
 * (benches/running_point.py, doc/design_notes.rst "Fresh operating points"), and Sparse in place
 * of the configuration's KLU: with KLU and fewer node sets, fresh operating points and the

@@ -27,7 +27,7 @@ cload TSD_N 0 2p
 
 x1 VDD 0 EN RSEL TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSD_N tsd_top
 
-* a node set on every named node of the macro, near the temperature t_ns and the state (ns_rs,
+* node sets on the named nodes of the macro, near the temperature t_ns and the state (ns_rs,
 * ns_hot) where an operating point is sought, which every analysis sets before its reset
 * (benches/running_point.py, doc/design_notes.rst "Fresh operating points")
 .include benches/running_point.inc

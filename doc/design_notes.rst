@@ -528,10 +528,12 @@ Cause
    operating point, whose result need not be a DC solution, so it was dropped.
 
 Fix
-   Partial. benches/running_point.inc, typed out by benches/running_point.py from solved points
-   of the extractions at tt, sets every named node of the macro on a line in temperature, for the
-   released and the tripped state and either RSEL setting; each analysis of the benches sets
-   the temperature and state it starts in. Fresh operating points at tt then converged in 15 to
-   30 Newton iterations from -40 to 100 C in place of about 3,700, and at fast and slow at most
-   temperatures below 100 C. Between 105 and 125 C and at the jumps they still fall back on the
-   homotopies. Which runs still fail is listed in signoff/pending.
+   Partial. benches/running_point.inc, typed out by benches/running_point.py from solved points at
+   tt, sets the 67 named nodes that both extractions and both schematics share on lines in
+   temperature, for the released and the tripped state and either RSEL setting; each analysis of
+   the benches sets the temperature and state it starts in. Fresh operating points at tt on the
+   extracted core then took 60 to 550 iterations from 0 to 110 C in place of about 3,700 (at -40 C
+   gmin stepping failed and source stepping converged), and with the inner nodes of the devices set
+   as well, 15 to 30 (single-deck runs; that file is not committed, since each netlist names those
+   nodes otherwise and ngspice stops on some names it lacks). Near the trips and at the jumps they
+   still fall back on the homotopies. Which runs still fail is listed in signoff/pending.

@@ -30,7 +30,9 @@ STRING = (("rppd",), ("E2", "VB", "T1", "VSS"))
 # CD is the diode leg's drain ahead of its test switches, CR0 to CR5 the trim units' drains
 # ahead of theirs
 TRIM_DRAINS = tuple(f"CR{bit}" for bit in range(6))
-MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "VA", "CH", "X1", "CD") + TRIM_DRAINS)
+# the diode leg's PMOS ends on CD, which the TEST switches MNDS and MPDT (outside the mirror)
+# carry on to VA or VB, so no mirror device touches VA itself
+MIRROR = (("sg13_hv_pmos",), ("VDD", "VPB", "VPC", "VB", "CH", "X1", "CD") + TRIM_DRAINS)
 VA_ARRAY = (("npn13g2",), ("VA", "VSS"))
 # the nets of tsd_core on tsd_comp's ports VDD VSS ENB INP INN VPB VPC OUT, in that order; the
 # extraction flattens the instance XCOMP, whose inner nets become xcomp_*
@@ -247,12 +249,11 @@ def mirror(folder, header, text, vdd, bias_run):
 .include {header}
 {extract(text, MIRROR, "model_mirror")}
 vdd VDD 0 {vdd:.6g}
-xmirror VDD VPB VPC VB VA CH X1 CD {' '.join(TRIM_DRAINS)} model_mirror
+xmirror VDD VPB VPC VB CH X1 CD {' '.join(TRIM_DRAINS)} model_mirror
 breference VPB 0 i = {pwl(temperatures, bias_run["reference_a"])}
 bcascode VPC 0 v = {pwl(temperatures, vdd - bias_run["vpc_v"])}
 vsense VB SENSE_HOLD 0
 bsense SENSE_HOLD 0 v = {pwl(temperatures, bias_run["vb_v"])}
-vdiode VA DIODE_HOLD 0
 bdiode DIODE_HOLD 0 v = {pwl(temperatures, bias_run["va_v"])}
 vhysteresis CH HYSTERESIS_HOLD 0
 bhysteresis HYSTERESIS_HOLD 0 v = {pwl(temperatures, bias_run["t1_v"])}
@@ -263,21 +264,20 @@ bx1 X1 0 v = {pwl(temperatures, bias_run["x1_v"])}
 {OPTIONS}
 {sweep_line()}
 let sense = i(vsense)
-let diode = i(vdiode)
 let hysteresis = i(vhysteresis)
 let switched = i(vswitched)
 {trim_lets}
-wrdata mirror.txt sense diode hysteresis switched {' '.join(f"trim{bit}" for bit in range(6))}
+wrdata mirror.txt sense hysteresis switched {' '.join(f"trim{bit}" for bit in range(6))}
 .endc
 .end
 """
     simulate(folder, "mirror.sp", deck)
     trims = tuple(f"trim{bit}" for bit in range(6))
-    data = columns(Path(folder) / "mirror.txt", ("temp-sweep", "sense", "diode", "hysteresis", "switched") + trims)
+    data = columns(Path(folder) / "mirror.txt", ("temp-sweep", "sense", "hysteresis", "switched") + trims)
     check_grid(data["temp-sweep"], "mirror")
     reference = bias_run["reference_a"]
     result = {"temperature_c": data["temp-sweep"], "m": data["sense"] / reference,
-              "m_d": (data["diode"] + data["switched"]) / reference, "m_h": data["hysteresis"] / reference}
+              "m_d": data["switched"] / reference, "m_h": data["hysteresis"] / reference}
     for bit, name in enumerate(trims):
         result[f"m_t{bit}"] = data[name] / reference
     return result

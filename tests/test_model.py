@@ -207,9 +207,10 @@ def test_extract_keeps_a_leg_and_drops_devices_that_reach_outside():
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     # the switch X2 meets an nmos on sw; the comparator's tail X11 and X12 meet its input pair;
     # X16's drain TSD_N is no net of the mirror; X17 and X18, MP1 and its cascode, drive X1;
-    # the trim switch X27 meets an nmos on its gate
-    assert names == ["X0", "X1", "X4", "X5", "X6", "X17", "X18", "X19", "X21", "X22", "X23", "X24", "X25", "X26"]
-    assert text.splitlines()[0] == ".subckt model_mirror VDD VPB VPC VB VA CH X1 CD CR0 CR1 CR2 CR3 CR4 CR5"
+    # the trim switch X27 meets an nmos on its gate; VA is no port of the mirror, so X4 on VA
+    # meets the comparator's input X8
+    assert names == ["X0", "X1", "X5", "X6", "X17", "X18", "X19", "X21", "X22", "X23", "X24", "X25", "X26"]
+    assert text.splitlines()[0] == ".subckt model_mirror VDD VPB VPC VB CH X1 CD CR0 CR1 CR2 CR3 CR4 CR5"
 
 
 def test_extract_fails_on_a_missing_block_or_port():
