@@ -537,3 +537,34 @@ Fix
    as well, 15 to 30 (single-deck runs; that file is not committed, since each netlist names those
    nodes otherwise and ngspice stops on some names it lacks). Near the trips and at the jumps they
    still fall back on the homotopies. Which runs still fail is listed in signoff/pending.
+
+The model's mirror block lost VA
+--------------------------------
+
+Symptom
+   In the CI run of commit 7d25687, bench model stopped at every corner: "model_mirror: no device
+   of tsd_core touches VA", so rows model_agreement and model_agreement_corners had no value.
+
+Cause
+   The model cuts the mirror legs out of the core's netlist as the PMOS devices that stay within
+   the mirror's nets, VA among them. Since TEST came in, the diode leg's cascode MPDC ends on CD,
+   and only the TEST switch MNDS, an NMOS outside the mirror, reaches VA.
+
+Fix
+   The mirror block's nets end on CD, whose current is the diode leg's. Bench model then met
+   model_agreement on both extractions: 0.14 C at tt and 0.06 to 0.11 C at the other four
+   corners (signoff sim signoff/tsd.toml model, on the files of commit a4db3dc).
+
+The trim fault failed to build
+------------------------------
+
+Symptom
+   In the same CI run, fault trim_bits_swapped ended with its build failed: the extraction found
+   MTRC3 and MTRC4 with each other's width in the layout against the schematic.
+
+Cause
+   The layout script draws each trim mirror and its cascode at one width, so the patch swapped
+   both there, but it swapped only the mirrors in the schematic.
+
+Fix
+   The patch swaps the cascodes' widths in the schematic too.
