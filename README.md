@@ -64,12 +64,20 @@ the hysteresis loop (row load_shift).
 
 ## Results
 
-The table below was made before TRIM and TEST were added, and has not been run again on the
-present circuit in full: the core's string, sense units and input stages have changed since. On
-the present circuit, bench model at tt on both extractions gives rising trips of 125.38 and
-145.88 C (model 125.28 and 145.82 C, hystereses 17.0 and 16.7 C), bench idd gives 16.8 uA, and
-signoff/tsd_core.toml's trip_125_core gives 125.4, 127.9 and 123.6 C at tt, slow and fast. The
-trim and test figures are in doc/design_review.rst (R11-5 to R13-4) and signoff/pending.
+The table below was made before TRIM and TEST were added, and its own run has not been repeated
+on the present circuit: the core's string, sense units and input stages have changed since. On
+the present circuit, the CI run of commit 7d25687 (both blocks extracted, the five corners of the
+table) gave rising trips of 123.5 to 127.9 C at RSEL low and 144.5 to 147.9 C at RSEL high,
+hystereses of 17.0 C (RSEL low, tt) and 16.0 to 17.2 C (RSEL high), 16.8 uA at tt, 19.6 uA with
+every input at 0.7 VDD (TEST included, so in test mode), 5.5e-4 uA with EN low, at most 0.09 C of
+trip move from the TSD_N load, and trips of 122.6 / 142.1 C and 121.4 / 138.9 C at fast with Q2's
+leakage doubled and four times. The trim steps were 0.35 C at 125 C, with 10.8 C up and 11.2 C
+down at the worst corner, monotonic at both settings; TEST tripped the macro at 27 and -40 C and
+released it within the hold. Bench model met model_agreement at 0.14 C at tt and at most 0.11 C
+at the other corners on the files of commit a4db3dc. In that CI run, the trimmed trips of the
+production search, the mismatch sigma and the supply-step rows had no value or were missed; they
+stand in signoff/pending with their reasons, and doc/design_review.rst (R11-5 to R13-4) holds the
+trim and test review.
 
 The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit 22bf94a,
 at the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V),
@@ -119,10 +127,11 @@ stretch rows (trips within 5 C) are met at the five locked corners and missed at
 where rppd against npn13G2 spreads the 125 C trip over 9.5 C: the untrimmed trip cannot get much
 narrower, because VA moves by VT ln of both spreads, which are independent.
 
-All three configurations end SIGNOFF PASS: the main one, of kind models as locked, and the two
-drawn blocks' own configurations, of kind analog, which hold DRC, LVS and one trip row each on
-their extraction. `signoff/pending`, which `make test` prints, lists only the whole macro drawn as
-one, which is not built yet.
+In the CI run of commit 7d25687 the two drawn blocks' own configurations, of kind analog, which
+hold DRC, LVS and one trip row each on their extraction, ended SIGNOFF PASS. The main one, of kind
+models as locked, does not: `signoff/pending`, which `make test` prints, lists the whole macro
+drawn as one, which is not built yet, and the rows of the trim search, the mismatch sigma and the
+supply step named above.
 
 ## Model
 
