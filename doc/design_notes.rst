@@ -567,4 +567,7 @@ Cause
    both there, but it swapped only the mirrors in the schematic.
 
 Fix
-   The patch swaps the cascodes' widths in the schematic too.
+   The patch swaps the cascodes' widths in the schematic too. A copy with it applied built and
+   extracted (LVS clean), and bench trim_steps at tt on it missed trim_monotonic: the trip at RSEL
+   low fell by 5.3 C from code 15 to code 16 (signoff sim signoff/tsd.toml trim_steps, on the
+   files of commit a4db3dc).
