@@ -39,7 +39,8 @@ RSEL_NODES = {
     "x1.xcore.rselx": "{(1-ns_rs)*vdd}",
     "x1.xcore.rseln": "0",
 }
-# sources and inputs, which the bench sets
+# sources and inputs, which the bench sets, and the nets and inner nodes that the extraction
+# names by place or by instance number
 SKIP = re.compile(r"^(encheck|vdd|ens|en|rsels|rsel|tsd_n|test|trim\d)$|\.net_|\.\d+$")
 
 
