@@ -12,10 +12,11 @@ the trips, and at the jumps of the hysteresis, they still fall back on gmin or s
 
 This script runs ngspice at tt on the pairs of netlists that the configurations simulate and
 writes, for each node, a line in temperature through two solved operating points of the released
-state (RSEL high, 30 and 115 C) and two of the tripped state (RSEL low, 140 and 165 C). Nodes
-above mid-supply are written relative to vdd, so that they follow the supply corners. Parameters
-select the state at each reset: t_ns (temperature), ns_rs (1 for RSEL high), ns_hot (1 for
-tripped). The nodes of the RSEL buffer follow ns_rs, and the comparator input INP follows the tap
+state (RSEL high, 30 and 115 C) and two of the tripped state (RSEL low, 140 and 165 C), and the
+stopped state of EN low at 27 C. Nodes above mid-supply are written relative to vdd, so that they
+follow the supply corners. Parameters select the state at each reset: t_ns (temperature), ns_rs
+(1 for RSEL high), ns_hot (1 for tripped), ns_on (0 for EN low, 1 by default). The nodes of the
+RSEL buffer follow ns_rs, and the comparator input INP follows the tap
 that ns_rs selects. The TRIM and TEST buffers are set for code 0 and TEST low.
 
     make netlist extracted && python3 benches/running_point.py
@@ -31,6 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COLD = (30.0, 115.0)   # released state, RSEL high
 HOT = (140.0, 165.0)   # tripped state, RSEL low
+OFF = 27.0             # EN low, RSEL low
 VDD = 3.3
 
 RSEL_NODES = {
@@ -92,7 +94,17 @@ def deck(kit, folder, core, bias):
                 "op",
                 f"wrnodev {folder}/{state}_{temp:g}.txt",
             ]
-    lines += [".endc", ".end"]
+    lines += [
+        f"alterparam t_ns = {OFF:g}",
+        "reset",
+        "option rshunt=1e11",
+        "alter ven dc = 0",
+        f"option temp={OFF:g}",
+        "op",
+        f"wrnodev {folder}/off.txt",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -119,7 +131,7 @@ def line_through(low, high, temps):
 
 
 def solve(kit, core, bias):
-    """The node voltages of the four operating points, from one ngspice run."""
+    """The node voltages of the five operating points, from one ngspice run."""
     with tempfile.TemporaryDirectory() as folder:
         init = ["set num_threads=1"] + [f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi"))]
         Path(folder, ".spiceinit").write_text("\n".join(init) + "\n")
@@ -130,14 +142,25 @@ def solve(kit, core, bias):
             raise SystemExit(f"running_point: ngspice failed on {core} and {bias}")
         cold = [read_nodes(f"{folder}/cold_{t:g}.txt") for t in COLD]
         hot = [read_nodes(f"{folder}/hot_{t:g}.txt") for t in HOT]
-    return cold, hot
+        off = read_nodes(f"{folder}/off.txt")
+    return cold, hot, off
 
 
-def node_sets(cold, hot):
+def stopped(value, off):
+    """A running node set blended with the node's voltage at EN low: ns_on = 1 gives the running
+    value exactly, ns_on = 0 the stopped one."""
+    low = "0" if abs(off) < 1e-3 else ("vdd" if abs(off - VDD) < 1e-4 else
+                                         (f"vdd{off - VDD:+.5g}" if off > VDD / 2 else f"{off:.5g}"))
+    if value == "0" and low == "0":
+        return "0"
+    return f"{{ns_on*({value.strip('{}')})+(1-ns_on)*({low})}}"
+
+
+def node_sets(cold, hot, off):
     """Each node's name and its node set."""
     sets = {}
     for name in sorted(cold[0]):
-        if SKIP.search(name) or not all(name in nodes for nodes in cold + hot):
+        if SKIP.search(name) or not all(name in nodes for nodes in cold + hot + [off]):
             continue
         if name in RSEL_NODES:
             value = RSEL_NODES[name]
@@ -155,7 +178,7 @@ def node_sets(cold, hot):
             released = line_through(cold[0][name], cold[1][name], COLD)
             tripped = line_through(hot[0][name], hot[1][name], HOT)
             value = "0" if released == tripped == "0" else f"{{(1-ns_hot)*({released})+ns_hot*({tripped})}}"
-        sets[name] = value
+        sets[name] = stopped(value, off[name])
     return sets
 
 
@@ -178,8 +201,8 @@ def main():
         "* node sets on the named nodes that both extractions and both schematics share: a line in",
         "* temperature t_ns through two operating points of the released state (RSEL high) and two of",
         "* the tripped state (RSEL low); ns_rs = 1 for RSEL high, ns_hot = 1 for the tripped state,",
-        "* which every analysis sets before its reset",
-        ".param t_ns=27 ns_rs=0 ns_hot=0",
+        "* which every analysis sets before its reset; ns_on = 0 blends in the stopped state of EN low",
+        ".param t_ns=27 ns_rs=0 ns_hot=0 ns_on=1",
     ] + [f".nodeset v({name}) = {value}" for name, value in merged.items()]
     (ROOT / "benches/running_point.inc").write_text("\n".join(out) + "\n")
     print(f"running_point: wrote benches/running_point.inc, {len(merged)} nodes")

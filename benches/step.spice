@@ -20,15 +20,11 @@ rrsel RSEL_DRV RSEL 1k
 x1 VDD 0 EN RSEL 0 0 0 0 0 0 0 TSD_N tsd_top
 cload TSD_N 0 2p
 
-* the bias core's running point near the temperature t_ns where a sweep starts, as in bench
-* trim, or its stopped state for the runs that start with EN low, and Sparse in place of KLU:
-* with KLU and without node sets, fresh operating points and the release jumps failed on this
-* circuit
-.param t_ns=27
-.nodeset v(x1.vpb)={vdd-en_start*(0.900-0.31m*(t_ns-80))} v(x1.vpc)={en_start*(vdd-1.255-0.83m*(t_ns-80))}
-+ v(x1.x1)={en_start*(1.367-2.33m*(t_ns-80))} v(x1.xbias.vbn)={en_start*(0.571-1.44m*(t_ns-80))}
-+ v(x1.xbias.vnb)={en_start*(0.683-0.5m*(t_ns-80))} v(x1.xbias.c2)={en_start*(0.575-1.43m*(t_ns-80))}
-+ v(x1.e2)={en_start*3.09e-4*(t_ns+273.15)} v(x1.startup)={en_start*0.015}
+* node sets on the named nodes of the macro, near the temperature t_ns and the state (ns_rs,
+* ns_hot, and ns_on = 0 for the runs that start with EN low) where an operating point is sought,
+* which every analysis sets before its reset (benches/running_point.py, doc/design_notes.rst
+* "Fresh operating points"), and Sparse in place of the configuration's KLU, as in bench sweep
+.include benches/running_point.inc
 .option sparse
 
 .control
@@ -37,39 +33,83 @@ set wr_vecnames
 
 foreach r 0 1
   alterparam rsel_high=$r
+  alterparam ns_rs=$r
   alterparam en_start=1
   alterparam hot_ic=0
-  reset
+  alterparam ns_on=1
 
-  * trip and release from continued sweeps, each from a reset circuit. the falling sweep starts
-  * at 150 C: a fresh operating point at 165 C, tripped, failed on this circuit
-  alterparam t_ns=-40
-  reset
-  * rshunt lets Newton cross the jump at the release
-  option rshunt=1e11
-  save v(vdd) v(tsd_n)
-  dc temp -40 165 1
-  wrdata step_up_r$r v(vdd) v(tsd_n)
-  let half = v(vdd)[0]/2
-  meas dc step_trip{$r}_c when v(tsd_n)=$&half fall=1
-  let temp_released = step_trip{$r}_c - 10
-  let temp_tripped = step_trip{$r}_c + 10
+* trip and release at this corner from 1 C sweeps, each from a reset circuit. the rising sweep
+* starts below the lowest release that the rows allow (the trip's lower limit less 25 C) and
+* ends above its upper limit; the falling one starts 5 C above the trip just found, where only
+* the tripped state exists, and ends 32 C below it. a sweep that lands off the running bias or
+* stops short is run again from a reset circuit on a shifted grid, as in bench sweep
+  if $r = 1
+    set up_start = 110
+    set up_stop = 160
+  else
+    set up_start = 90
+    set up_stop = 140
+  end
+  foreach rising 1 0
+    if $rising = 1
+      set start = $up_start
+      set stop = $up_stop
+      set signed_step = 1
+      set name = step_up_r$r
+    else
+      let value = floor($trip_now) + 5
+      set start = "$&value"
+      let value = floor($trip_now) - 32
+      set stop = "$&value"
+      set signed_step = -1
+      set name = step_down_r$r
+    end
+    let tripped = 1 - $rising
+    set good = 0
+    foreach scale 1 0.9 1.1 0.8
+      alterparam t_ns = $start
+      alterparam ns_hot = $&tripped
+      reset
+* 100 Gohm from every node lets Newton cross the jumps of the hysteresis (benches/sweep.spice)
+      option rshunt=1e11 noopiter itl2=100
+      save v(vdd) v(tsd_n) v(x1.e2)
+      let grid = $signed_step * $scale
+      set grid = "$&grid"
+      dc temp $start $stop $grid
+      let first = v(x1.e2)[0] / (3.0403e-4 * ($start + 273.15))
+      let reached = length(v(tsd_n)) ge floor(abs($stop - $start) / abs($grid) + 1e-6) + 1
+      if first > 0.95 & first < 1.2 & reached
+        set good = 1
+        break
+      end
+    end
+    if $good = 0
+      echo "step: the sweep $name never ran whole from the running bias"
+      quit 1
+    end
+    wrdata $name v(vdd) v(tsd_n)
+    let half = v(vdd)[0]/2
+    if $rising = 1
+      meas dc step_trip{$r}_c when v(tsd_n)=$&half fall=1
+      let value = step_trip{$r}_c
+      set trip_now = "$&value"
+    else
+      meas dc step_release{$r}_c when v(tsd_n)=$&half rise=1
+      let value = step_release{$r}_c
+      set release_now = "$&value"
+    end
+  end
+  let temp_released = $trip_now - 10
+  let temp_tripped = $trip_now + 10
+  let temp_band = $release_now + 10
   set temp_released = "$&temp_released"
   set temp_tripped = "$&temp_tripped"
-
-  alterparam t_ns=150
-  reset
-  option rshunt=1e11
-  save v(vdd) v(tsd_n)
-  dc temp 150 -40 -1
-  wrdata step_down_r$r v(vdd) v(tsd_n)
-  let half = v(vdd)[0]/2
-  meas dc step_release{$r}_c when v(tsd_n)=$&half rise=1
-  let temp_band = step_release{$r}_c + 10
   set temp_band = "$&temp_band"
 
   * released below the trip, EN raised at 1 us; the power-up hold lasts up to about 17 us
   alterparam en_start=0
+  alterparam ns_on=0
+  alterparam ns_hot=0
   alterparam hot_ic=0
   alterparam first_edge=26u
   alterparam t_ns=$temp_released
@@ -83,6 +123,8 @@ foreach r 0 1
 
   * tripped above the trip
   alterparam en_start=1
+  alterparam ns_on=1
+  alterparam ns_hot=1
   alterparam hot_ic=1
   alterparam first_edge=4u
   alterparam t_ns=$temp_tripped

@@ -24,7 +24,11 @@ set wr_vecnames
 option numdgt=8
 * 100 Gohm from every node keeps the string's nodes out of singular pivots and lets Newton
 * cross the jumps of the hysteresis, 36 pA at most
-option rshunt=1e11
+* noopiter itl2=100: a point that Newton does not reach in 100 iterations from its neighbour, or
+* from its node sets, goes straight to gmin stepping. at the jumps of the hysteresis, and near
+* -40 C, 500 iterations from the neighbour and the plain first pass of a fresh operating point
+* never converged and took over half of each run (doc/design_notes.rst, "Sweep run time")
+option rshunt=1e11 noopiter itl2=100
 
 * running operating points, each from a plain .op up to 125 C
 * a fresh operating point at 165 C, beyond the npn13G2 card's range, can fail to converge, so
@@ -33,14 +37,14 @@ option rshunt=1e11
 alterparam t_ns = 125
 reset
 option numdgt=8
-option rshunt=1e11
+option rshunt=1e11 noopiter itl2=100
 dc temp 125 165 40
 wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
 foreach t -40 30 85 125
   alterparam t_ns = $t
   reset
   option numdgt=8
-  option rshunt=1e11
+  option rshunt=1e11 noopiter itl2=100
   option temp=$t
   op
   wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
@@ -87,7 +91,7 @@ foreach setting 0 1
       alterparam ns_hot = $&tripped
       reset
       option numdgt=8
-      option rshunt=1e11
+      option rshunt=1e11 noopiter itl2=100
       if $setting = 1
         alter vrsel dc = $supply
       end
@@ -114,20 +118,22 @@ foreach setting 0 1
       if $fine = 0
         if $rising = 1
           meas dc trip find v(temp-sweep) when v(tsd_n)=$half fall=1
-          let value = floor(trip) + 3
-          set up_stop_fine = "$&value"
           let value = floor(trip) + 5
+          set up_stop_fine = "$&value"
+          let value = floor(trip) + 7
           set down_start_fine = "$&value"
         else
           meas dc release find v(temp-sweep) when v(tsd_n)=$half rise=1
-          let value = floor(release) - 4
+          let value = floor(release) - 6
           set up_start_fine = "$&value"
-          let value = floor(release) - 3
+          let value = floor(release) - 5
           set down_stop_fine = "$&value"
         end
       end
     end
-* fine sweeps start outside the band, where only one state exists
+* fine sweeps start outside the band, where only one state exists, and end 5 C past the coarse
+* edge: a coarse sweep can jump a grid step early, as a Newton pass from the junctions' start
+* did at 122.5 C in mismatch sample 18 (doc/design_notes.rst, "Sweep run time")
     set up_start = $up_start_fine
     set up_stop = $up_stop_fine
     set down_start = $down_start_fine

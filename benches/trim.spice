@@ -105,8 +105,9 @@ foreach setting 0 1
     alterparam ns_hot = 0
     reset
     option numdgt=8
-* 100 Gohm from every node lets Newton cross the jumps of the hysteresis (trip_sweeps.inc)
-    option rshunt=1e11
+* 100 Gohm from every node lets Newton cross the jumps of the hysteresis, and noopiter itl2=100
+* sends a point that Newton does not reach at once to gmin stepping (trip_sweeps.inc)
+    option rshunt=1e11 noopiter itl2=100
     let word = $code + 64 * ($code lt 0)
     foreach bit 0 1 2 3 4 5
       let level = (floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))) * $supply

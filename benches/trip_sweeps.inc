@@ -5,7 +5,11 @@ set wr_vecnames
 option numdgt=8
 * 100 Gohm from every node keeps the string's nodes out of singular pivots and lets Newton
 * cross the jumps of the hysteresis, 36 pA at most
-option rshunt=1e11
+* noopiter itl2=100: a point that Newton does not reach in 100 iterations from its neighbour, or
+* from its node sets, goes straight to gmin stepping. at the jumps of the hysteresis, and near
+* -40 C, 500 iterations from the neighbour and the plain first pass of a fresh operating point
+* never converged and took over half of each run (doc/design_notes.rst, "Sweep run time")
+option rshunt=1e11 noopiter itl2=100
 
 * running operating points for the point checks
 * a fresh operating point at 165 C, beyond the npn13G2 card's range, can fail to converge, so
@@ -14,14 +18,14 @@ option rshunt=1e11
 alterparam t_ns = 125
 reset
 option numdgt=8
-option rshunt=1e11
+option rshunt=1e11 noopiter itl2=100
 dc temp 125 165 40
 wrdata anchor_165.txt v(x1.e2) v(x1.xcore.va) v(vdd)
 foreach t -40 30 85 125
   alterparam t_ns = $t
   reset
   option numdgt=8
-  option rshunt=1e11
+  option rshunt=1e11 noopiter itl2=100
   option temp=$t
   op
   wrdata anchor_{$t}.txt v(x1.e2) v(x1.xcore.va) v(vdd)
@@ -88,7 +92,7 @@ foreach low 0 1
       alterparam ns_hot = 0
       reset
       option numdgt=8
-      option rshunt=1e11
+      option rshunt=1e11 noopiter itl2=100
       alter ven dc = $en_drive
       alter vrsel dc = $rsel_drive
       set good = 0

@@ -12,11 +12,12 @@ running_point = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(running_point)
 
 
-def value(expression, t_ns, vdd=3.3, ns_rs=0, ns_hot=0):
+def value(expression, t_ns, vdd=3.3, ns_rs=0, ns_hot=0, ns_on=1):
     """An expression of the file, braces dropped, at the given parameters."""
     text = expression.strip("{}")
     assert re.fullmatch(r"[\d.e+\-*/() a-z_]*", text), text
-    return eval(text, {}, {"t_ns": t_ns, "vdd": vdd, "ns_rs": ns_rs, "ns_hot": ns_hot})
+    return eval(text, {}, {"t_ns": t_ns, "vdd": vdd, "ns_rs": ns_rs, "ns_hot": ns_hot,
+                             "ns_on": ns_on})
 
 
 def test_line_through_two_points():
@@ -57,7 +58,8 @@ def states():
             nodes(inp=0.39, t1=0.39, vb=0.46, va=0.43, rseli=3.3, ext=0.39)]
     hot = [nodes(inp=0.55, t1=0.47, vb=0.55, va=0.38, rseli=0, ext=0.55),
            nodes(inp=0.65, t1=0.55, vb=0.65, va=0.33, rseli=0, ext=0.65)]
-    return cold, hot
+    off = nodes(inp=0, t1=0, vb=0, va=3.2, rseli=0, ext=0, cap=0)
+    return cold, hot, off
 
 
 def test_node_sets_follow_state_and_setting():
@@ -97,3 +99,23 @@ def test_read_nodes_rejects_an_empty_file(tmp_path):
 def test_read_nodes_rejects_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         running_point.read_nodes(tmp_path / "absent.txt")
+
+
+def test_stopped_state_blends_in_at_ns_on_zero():
+    sets = running_point.node_sets(*states())
+    va = sets["x1.xcore.va"]
+    assert value(va, 30, ns_on=1) == pytest.approx(0.60)
+    # VA sits near the supply with EN low, and follows it
+    assert value(va, 30, ns_on=0) == pytest.approx(3.2)
+    assert value(va, 30, vdd=2.7, ns_on=0) == pytest.approx(2.6)
+    assert value(sets["x1.xcore.inp"], 30, ns_rs=1, ns_on=0) == 0
+    assert value(sets["x1.xcore.rseli"], 30, ns_rs=1, ns_on=0) == 0
+
+
+def test_running_value_is_unchanged_by_the_blend():
+    # ns_on = 1 must give the running expression's value exactly, so that the decks that never
+    # set ns_on see the same node sets as before
+    expression = "{(1-ns_hot)*(0.092701+0.00032579*(t_ns-30))+ns_hot*(0.12913+0.00045532*(t_ns-140))}"
+    blended = running_point.stopped(expression, 0.7)
+    for t_ns in (-40, 27, 125.17, 165):
+        assert value(blended, t_ns) == value(expression, t_ns)
