@@ -38,39 +38,42 @@ foreach r 0 1
   alterparam hot_ic=0
   alterparam ns_on=1
 
-* trip and release at this corner from 1 C sweeps, each from a reset circuit. the rising sweep
-* starts below the lowest release that the rows allow (the trip's lower limit less 25 C) and
-* ends above its upper limit; the falling one starts 5 C above the trip just found, where only
-* the tripped state exists, and ends 32 C below it. a sweep that lands off the running bias or
-* stops short is run again from a reset circuit on a shifted grid, as in bench sweep
+* trip and release at this corner, each from a sweep on bench sweep's coarse grid, -40 C plus
+* steps of 2.5 C, which keeps its points as far from the folds of the hysteresis as that
+* bench's: on a 1 C grid the point 129 C, 0.15 C above the release at tt and RSEL high, failed
+* every fallback of ngspice. the rising sweep starts below the lowest release that the rows
+* allow (the trip's lower limit less 25 C) and ends above the trip's upper limit; the falling
+* one runs from 165 C, where only the tripped state exists, to below that release. a sweep that
+* lands off the running bias or stops short is run again on a shifted grid, as in bench sweep
   if $r = 1
     set up_start = 110
     set up_stop = 160
+    set down_stop = 105
   else
     set up_start = 90
     set up_stop = 140
+    set down_stop = 85
   end
   foreach rising 1 0
     if $rising = 1
       set start = $up_start
       set stop = $up_stop
-      set signed_step = 1
+      set signed_step = 2.5
       set name = step_up_r$r
     else
-      let value = floor($trip_now) + 5
-      set start = "$&value"
-      let value = floor($trip_now) - 32
-      set stop = "$&value"
-      set signed_step = -1
+      set start = 165
+      set stop = $down_stop
+      set signed_step = -2.5
       set name = step_down_r$r
     end
     let tripped = 1 - $rising
+    set tripped = "$&tripped"
     set good = 0
     foreach scale 1 0.9 1.1 0.8
       alterparam t_ns = $start
-      alterparam ns_hot = $&tripped
+      alterparam ns_hot = $tripped
       reset
-* 100 Gohm from every node lets Newton cross the jumps of the hysteresis (benches/sweep.spice)
+* solver options as in bench sweep
       option rshunt=1e11 noopiter itl2=100
       save v(vdd) v(tsd_n) v(x1.e2)
       let grid = $signed_step * $scale

@@ -25,8 +25,9 @@ cload TSD_N 0 2p
 x1 VDD 0 EN RSEL TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSD_N tsd_top
 
 * node sets on the named nodes of the macro, near the temperature t_ns and the state (ns_rs,
-* ns_hot) where an operating point is sought, which every analysis sets before its reset
-* (benches/running_point.py, doc/design_notes.rst "Fresh operating points")
+* ns_hot, ns_on = 0 for the trials' start with EN low) where an operating point is sought, which
+* every analysis sets before its reset (benches/running_point.py, doc/design_notes.rst "Fresh
+* operating points")
 .include benches/running_point.inc
 
 * the Sparse solver in place of the configuration's KLU: with KLU every fresh operating point of
@@ -52,6 +53,7 @@ set found = 0
 set trial_number = 0
 foreach weight 32 16 8 4 2 1
   alterparam t_ns = $&probe_c
+  alterparam ns_on = 0
   reset
   option numdgt=8
   option rshunt=1e11
@@ -103,6 +105,7 @@ foreach setting 0 1
     alterparam t_ns = $from
     alterparam ns_rs = $setting
     alterparam ns_hot = 0
+    alterparam ns_on = 1
     reset
     option numdgt=8
 * 100 Gohm from every node lets Newton cross the jumps of the hysteresis, and noopiter itl2=100

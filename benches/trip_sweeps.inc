@@ -116,12 +116,13 @@ foreach low 0 1
       wrdata {$drive}_{$kind}_{$setting}.txt v(tsd_n) v(x1.xcore.hot) v(x1.e2) v(x1.xcore.vb) v(x1.xcore.va) v(vdd)
 
 * the fine sweep starts 27.5 C below the coarse trip, below the release for any hysteresis
-* the specification allows
+* the specification allows, and ends 5 C above it, because a coarse sweep can jump a grid step
+* early (doc/design_notes.rst, "Sweep run time")
       if $fine = 0
         meas dc trip find v(temp-sweep) when v(tsd_n)=$half fall=1
         let value = floor(trip) - 27.5
         set fine_start = "$&value"
-        let value = floor(trip) + 3
+        let value = floor(trip) + 5
         set fine_stop = "$&value"
       end
     end

@@ -538,6 +538,42 @@ Fix
    nodes otherwise and ngspice stops on some names it lacks). Near the trips and at the jumps they
    still fall back on the homotopies. Which runs still fail is listed in signoff/pending.
 
+Sweep run time
+--------------
+
+Symptom
+   A sweep run of bench sweep took about 11 minutes in CI, bench step up to 22 minutes, and CI
+   about 100 minutes on 8 cores. In mismatch sample 18 at tt the coarse rising sweep jumped to
+   the tripped state at 122.5 C, inside the band, so the fine sweep, which ended 3 C above the
+   coarse trip, saw no trip.
+
+Cause
+   Single-deck runs of the tt sweep of the CI run of commit 82ec040 (extracted blocks) counted
+   the Newton iterations. One iteration takes about 15 ms. Continued points cost about 5
+   iterations each, but every jump of the hysteresis, and the first points above -40 C, cost
+   4,000 to 10,000: Newton from the neighbouring point did not converge in 500 iterations (nor in
+   5,000), after which ngspice's operating point started again from the junctions' initial
+   values for another 500, and then went through dynamic gmin stepping. Looser tolerances,
+   another node shunt or gmin changed nothing. That fresh start from the junctions can also land
+   on the other state inside the band, as in sample 18.
+
+Fix
+   The sweep decks set noopiter and itl2=100, so a point that Newton does not reach from its
+   neighbour in 100 iterations goes straight to gmin stepping, which starts from the last
+   solution. In single-deck runs of the CI decks of commit 82ec040, the tt sweep ran in 155 s
+   against 345 s, and the five corners and samples 9 and 18 gave the same trips, releases and
+   hystereses as that CI run to 0.1 C, where sample 18 had failed (124.3 and 145.1 C now). The
+   fine sweeps of benches sweep and trip now also end 5 C past the coarse edge.
+
+   Bench step had kept its own node sets on the bias core and swept in 1 C steps over the whole
+   range. It now starts from the node sets of benches/running_point.inc, with ns_on = 0 for the
+   runs that start with EN low, and finds the trip and release on the coarse grid of bench sweep
+   (-40 C plus steps of 2.5 C), over the range the rows allow. On a 1 C grid, the point 129 C at
+   tt, 0.15 C above the release at RSEL high, failed every fallback of ngspice with and without
+   noopiter. Near the fold of the hysteresis the comparator's loop gain approaches one, so the
+   Jacobian is nearly singular there, and the coarse grid keeps its points as far from the folds
+   as bench sweep's own coarse sweeps, which ran at every corner.
+
 The model's mirror block lost VA
 --------------------------------
 
