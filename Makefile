@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/tsd.limits.toml)
 SIGNOFF_SIM := signoff sim signoff/tsd.toml
 
-.PHONY: netlist layout extracted rules pex crossings typ corners corner-name mc model datasheet gummel unit test clean
+.PHONY: netlist layout extracted rules pex crossings typ corners corner-name mc model trim datasheet gummel unit test clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/tsd_core_lvs.spice
@@ -81,6 +81,18 @@ mc: netlist extracted
 	python3 -m model.shares build/signoff/tsd.sim.model/spec/model/tt $(SHARE_SEEDS) -j $(or $(J),8) \
 	  --record doc/mc/shares.csv --transistors doc/mc/trip_tt.csv
 	@echo "shares above: model block runs at corner tt, seeds 1 to $(SHARE_SEEDS), $(SIMULATED), runs in build/signoff/tsd.sim.model/spec/model/tt/mismatch"
+
+# once outside CI, J= limiting the cores: the trips of every trim code at tt, and the production
+# search at the crossings and with Q2's leakage doubled, recorded under doc/trim
+TRIM_CODES := $(shell seq -s, -32 31)
+trim: netlist extracted
+	$(SIGNOFF_SIM) trim_codes --corner tt --at code=$(TRIM_CODES) $(if $(J),-j $(J))
+	$(SIGNOFF_SIM) trim_leak --corner tt --samples 0 $(if $(J),-j $(J))
+	signoff sim benches/crossings.toml trim --samples 0 $(if $(J),-j $(J))
+	python3 -m meas.trim_record build/signoff/tsd.sim.trim_codes/spec/trim_codes tt \
+	  build/signoff/crossings.sim.trim/spec/trim build/signoff/tsd.sim.trim_leak/spec/trim_leak \
+	  --record doc/trim/codes.csv doc/trim/search.csv
+	@echo "figures above: $(SIMULATED), benches trim_codes and trim_leak at tt and trim at the crossings, runs in build/signoff"
 
 # the model's block runs and the transistors' trip at one corner
 model: netlist extracted
