@@ -15,8 +15,8 @@ class SampleError(Exception):
     pass
 
 
-def read_sample(path):
-    """Figures printed by the post script of one sample run."""
+def read_sample(path, names=FIGURES):
+    """Figures printed by the post script of one run, the named ones required."""
     if not path.is_file():
         raise SampleError(f"{path}: missing")
     values = {}
@@ -30,7 +30,7 @@ def read_sample(path):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise SampleError(f"{path}: {match.group(1)} is not a number") from None
-    for name in FIGURES:
+    for name in names:
         if name not in values or not math.isfinite(values[name]):
             raise SampleError(f"{path}: no {name}")
     return values

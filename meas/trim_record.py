@@ -7,42 +7,17 @@ production search (bench trim) at the crossings and with Q2's leakage doubled (b
 CODES_FOLDER holds one run a code, named CORNER_code_N or CORNER_code_N.0; each SEARCH_FOLDER holds one run a
 corner. Every code from -32 to 31 must be present, and every run must have printed its figures.
 """
-import math
 import re
 import sys
 from pathlib import Path
 
+from meas.mc import SampleError as RecordError
+from meas.mc import read_sample as figures
 from meas.netlist import simulated
 
 CODES = range(-32, 32)
 CODE_FIGURES = ("trip0_c", "trip1_c", "shift0_c", "shift1_c")
 SEARCH_FIGURES = ("code", "trimmed0_c", "trimmed1_c", "trimmed_err0_c", "trimmed_err1_c")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class RecordError(Exception):
-    pass
-
-
-def figures(path, names):
-    """The named figures that one run's post script printed; every one must be there."""
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise RecordError(f"{path}: unreadable line {line!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}: {match.group(1)} is not a number") from None
-    for name in names:
-        if name not in values or not math.isfinite(values[name]):
-            raise RecordError(f"{path}: no {name}")
-    return values
 
 
 def codes(folder, corner):
