@@ -4,8 +4,9 @@ production search (bench trim) at the crossings and with Q2's leakage doubled (b
     python3 -m meas.trim_record CODES_FOLDER CORNER SEARCH_FOLDER [SEARCH_FOLDER ...]
         --record CODES_CSV SEARCH_CSV
 
-CODES_FOLDER holds one run a code, named CORNER_code_N or CORNER_code_N.0; each SEARCH_FOLDER holds one run a
-corner. Every code from -32 to 31 must be present, and every run must have printed its figures.
+CODES_FOLDER holds one run a code, named CORNER_code_N or CORNER_code_N.0; each SEARCH_FOLDER
+holds one run a corner. Every code from -32 to 31 must be present, and every run must have printed
+its figures.
 """
 import re
 import sys
