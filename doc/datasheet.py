@@ -57,6 +57,13 @@ PLOT_DPI = 100
 VB_PLOT = "datasheet_vb_va.png"
 CORNER_PLOT = "datasheet_corners.png"
 MC_PLOT = "datasheet_mc.png"
+TRIM_PLOT = "datasheet_trim.png"
+TRIM_CODES_RECORD = "doc/trim/codes.csv"
+TRIM_SEARCH_RECORD = "doc/trim/search.csv"
+TRIM_CODES_HEADER = ["code", "trip0_c", "trip1_c", "shift0_c", "shift1_c"]
+TRIM_SEARCH_HEADER = ["run", "code", "trimmed0_c", "trimmed1_c", "trimmed_err0_c", "trimmed_err1_c"]
+TRIM_CODES = list(range(-32, 32))
+TRIM_ROWS = ("trim_125", "trim_145", "trim_125_mismatch", "trim_145_mismatch")
 
 # each drawn block's configuration, its one row with the RSEL setting of that row, and its picture
 DRAWN_BLOCKS = {
@@ -432,6 +439,29 @@ def read_shares(path):
     if missing or len(shares) == len(SHARE_TOTALS):
         raise InputError(f"{path}: needs the blocks and the lines {', '.join(SHARE_TOTALS)}")
     return comment, shares
+
+
+def read_trim_codes(path):
+    """The trips of every trim code at one corner, as make trim records them."""
+    comment, rows = read_record(path, TRIM_CODES_HEADER)
+    source = record_source(path, comment)
+    codes = [parse_number(fields[0], f"{path}, code") for fields in rows]
+    if codes != [float(code) for code in TRIM_CODES]:
+        raise InputError(f"{path}: codes are not -32 to 31 in order")
+    trips = {setting: [parse_number(fields[1 + index], f"{path}, code {fields[0]}") for fields in rows]
+             for index, setting in enumerate(SETTINGS)}
+    return comment, source, trips
+
+
+def read_trim_search(path):
+    """The production search at the crossings and with Q2's leakage doubled, as make trim records it."""
+    comment, rows = read_record(path, TRIM_SEARCH_HEADER)
+    source = record_source(path, comment)
+    if not rows:
+        raise InputError(f"{path}: no runs")
+    runs = [(fields[0].strip(), *(parse_number(field, f"{path}, {fields[0]}") for field in fields[1:]))
+            for fields in rows]
+    return comment, source, runs
 
 
 def read_crossings(path):
@@ -833,6 +863,23 @@ def write_markdown(inputs, out):
         "TSD_N drives a load of up to 2 pF with 1 uA pulled to VDD or to VSS, and every testbench loads it "
         f"with 2 pF. {load_text}", "")
 
+    code_run, code_source, code_trips = inputs["trim_codes"]
+    low, high = SETTINGS
+    code_steps = {setting: [b - a for a, b in zip(trips, trips[1:])] for setting, trips in code_trips.items()}
+    search_run, search_source, search_runs = inputs["trim_search"]
+    search_rows = [[label, f"{code:+.0f}", f"{trip0:.2f}", f"{trip1:.2f}", f"{error0:+.2f}", f"{error1:+.2f}"]
+                   for label, code, trip0, trip1, error0, error1 in search_runs]
+    trim_rows = [name for name in TRIM_ROWS if name in figures_main]
+    unmet = [name for name in trim_rows if figures_main[name].status != "met"]
+    if not trim_rows:
+        trim_status = f"`{main.path}` has no rows on the trimmed trips."
+    elif unmet:
+        trim_status = (f"In signoff run {main.path} the trimmed rows {', '.join(unmet)} were not met (targets "
+                       "0.5 C at 125 C and 1.5 C at 145 C); the rows are listed under Further rows, and "
+                       "signoff/pending gives the reason.")
+    else:
+        trim_status = (f"In signoff run {main.path} the trimmed trips met their rows {', '.join(trim_rows)} at "
+                       "every corner and mismatch sample (targets 0.5 C at 125 C and 1.5 C at 145 C).")
     put("## Trim and test", "",
         "TRIM[5:0] scales the sense current, and so VB and both taps, by fractional units of the sense "
         "leg, each switched at its drain between the string and VSS. A step of the code moves the 125 C "
@@ -841,8 +888,15 @@ def write_markdown(inputs, out):
         "untrimmed row judges. A product is trimmed at one probe temperature near 125 C: for each trial "
         "code EN is held low for 10 us and TSD_N is read 20 us after EN rises, and a successive "
         "approximation ends on the code whose trip is nearest 125 C; one code serves both RSEL settings. "
-        "That search does not yet reach its targets (0.5 C at 125 C, 1.5 C at 145 C), because the "
-        "comparator is read too soon after the power-up hold; see signoff/pending.", "",
+        f"{trim_status}", "",
+        f"Over every code at tt the rising trip runs from {code_trips[low][0]:.2f} to {code_trips[low][-1]:.2f} C "
+        f"at RSEL low, in steps of {min(code_steps[low]):.2f} to {max(code_steps[low]):.2f} C, and from "
+        f"{code_trips[high][0]:.2f} to {code_trips[high][-1]:.2f} C at RSEL high, in steps of "
+        f"{min(code_steps[high]):.2f} to {max(code_steps[high]):.2f} C ({code_run}).", "",
+        f"![Rising trip by trim code]({TRIM_PLOT})", "",
+        f"The search was also run at the crossings and with Q2's leakage doubled ({search_run}).", "",
+        table(["run", "code", "trimmed 125 C trip (C)", "trimmed 145 C trip (C)", "error at 125 C (C)",
+               "error at 145 C (C)"], search_rows), "",
         "TEST steers 2.5 mirror units of test current and the VA leg's own unit into the string, so the "
         "selected tap rises above VA at any temperature from -40 C and TSD_N falls within about 4 us (bench "
         "test_mode). TEST falling restarts the power-up hold, which clears the hysteresis that the test "
@@ -1074,6 +1128,19 @@ def plot_mc(trips, source, path):
     save(figure, path)
 
 
+def plot_trim(trips, source, path):
+    figure, axes = new_plot()
+    for setting, colour in zip(SETTINGS, ("tab:blue", "tab:red")):
+        axes.plot(TRIM_CODES, trips[setting], marker=".", markersize=3, color=colour, linewidth=0.8,
+                  label=f"RSEL={setting}")
+    axes.axvline(0, color="grey", linewidth=0.6)
+    axes.set_xlabel("TRIM[5:0] code")
+    axes.set_ylabel("rising trip (C)")
+    axes.set_title(f"Rising trip by trim code at tt, {source}", fontsize=10)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
 # main
 
 def gather(root, build):
@@ -1095,6 +1162,8 @@ def gather(root, build):
     load("trips", read_trips, root / "doc" / "mc" / "trip_tt.csv")
     load("shares", read_shares, root / "doc" / "mc" / "shares.csv")
     load("crossings", read_crossings, root / CROSSINGS_RECORD)
+    load("trim_codes", read_trim_codes, root / TRIM_CODES_RECORD)
+    load("trim_search", read_trim_search, root / TRIM_SEARCH_RECORD)
     load("pending", read_pending, root / "signoff" / "pending")
 
     if "main" in inputs:
@@ -1172,8 +1241,9 @@ def main(argv=None):
     plot_vb_va(inputs["models"]["tt"], out / VB_PLOT)
     plot_corners(inputs["main"], inputs["figures"], out / CORNER_PLOT)
     plot_mc(inputs["trips"][2], inputs["trips"][1], out / MC_PLOT)
+    plot_trim(inputs["trim_codes"][2], inputs["trim_codes"][1], out / TRIM_PLOT)
     (out / "datasheet.md").write_text(markdown + "\n")
-    print(f"datasheet: wrote {out / 'datasheet.md'}, {VB_PLOT}, {CORNER_PLOT} and {MC_PLOT}")
+    print(f"datasheet: wrote {out / 'datasheet.md'}, {VB_PLOT}, {CORNER_PLOT}, {MC_PLOT} and {TRIM_PLOT}")
     return 0
 
 
