@@ -29,8 +29,8 @@ namespace eval core {
         l_pair       5
         w_load       4
         l_load       16
-        w_second     8
-        l_second     8
+        w_second     2
+        l_second     2
         w_enable     1
         l_enable     0.5
         l_switch     0.5
@@ -199,7 +199,7 @@ proc core::logic_rows {} {
         [list MOP p $size(w_up) $size(l_switch) TSD_N HOT VDD VDD] \
         [list MHIP p $size(w_switch) $size(l_switch) HOTB HOT VDD VDD] \
         [list MPHS p $size(w_switch) $size(l_switch) T1 HOTB CH VDD] \
-        [list MPHD p $size(w_switch) $size(l_switch) VSS HOT CH VDD] \
+        [list MPHD p $size(w_switch) $size(l_switch) VSS HOTA CH VDD] \
         [list MT0P p $size(w_switch) $size(l_switch) VB RSELI INP VDD] \
         [list MT1P p $size(w_switch) $size(l_switch) T1 RSELB INP VDD] \
         [list MRPE p $size(w_switch) $size(l_switch) RSELX ENI VDD VDD] \
@@ -210,10 +210,13 @@ proc core::logic_rows {} {
         [list MRDP p $size(w_switch) $size(l_ready) RDY VPB VDD VDD] \
         [list MHTP p $size(w_switch) $size(l_switch) HN TSTI VDD VDD] \
         [list MHP p $size(w_hold_p) $size(l_hold_p) HOLD RDY HN VDD] \
-        [list MHB p $size(w_boost) $size(w_boost) VDD HOLD VDD VDD]]
+        [list MHB p $size(w_boost) $size(w_boost) VDD HOLD VDD VDD] \
+        [list MHAP p $size(w_switch) $size(l_switch) HOTB ARMED VDD VDD] \
+        [list MHDP p $size(w_switch) $size(l_switch) HOTA HOTB VDD VDD]]
     set n [list \
         [list MON n $size(w_down) $size(l_switch) TSD_N HOT VSS VSS] \
-        [list MHIN n $size(w_switch) $size(l_switch) HOTB HOT VSS VSS] \
+        [list MHIN n $size(w_switch) $size(l_switch) HOTB HOT HS VSS] \
+        [list MHAN n $size(w_switch) $size(l_switch) HS ARMED VSS VSS] \
         [list MHOLD n $size(w_switch) $size(l_switch) HOT HOLD VSS VSS] \
         [list MT0N n $size(w_switch) $size(l_switch) VB RSELB INP VSS] \
         [list MT1N n $size(w_switch) $size(l_switch) T1 RSELI INP VSS] \
@@ -227,7 +230,23 @@ proc core::logic_rows {} {
         [list MRDT n $size(w_switch) $size(l_switch) RDY TSTI VSS VSS] \
         [list MHN n $size(w_hold_n) $size(l_switch) HOLD RDY VSS VSS] \
         [list MHTN n $size(w_switch) $size(l_switch) HOLD TSTI VSS VSS] \
-        [list MCH n $size(w_hot_cap) $size(l_hot_cap) VSS HOT VSS VSS]]
+        [list MCH n $size(w_hot_cap) $size(l_hot_cap) VSS HOT VSS VSS] \
+        [list MHDN n $size(w_switch) $size(l_switch) HOTA HOTB VSS VSS]]
+    return [list $p $n]
+}
+
+# the hysteresis arming delay after the hold
+proc core::arm_rows {} {
+    variable size
+    set p [list \
+        [list MRAP p $size(w_switch) $size(l_ready) ARM VPB VDD VDD] \
+        [list MCAR p $size(w_store) $size(l_store) VDD ARM VDD VDD] \
+        [list MARP p $size(w_hold_p) $size(l_hold_p) ARMB ARM VDD VDD] \
+        [list MAEP p $size(w_switch) $size(l_switch) ARMED ARMB VDD VDD]]
+    set n [list \
+        [list MRAR n $size(w_switch) $size(l_switch) ARM HOLD VSS VSS] \
+        [list MARN n $size(w_hold_n) $size(l_switch) ARMB ARM VSS VSS] \
+        [list MAEN n $size(w_switch) $size(l_switch) ARMED ARMB VSS VSS]]
     return [list $p $n]
 }
 
@@ -331,8 +350,8 @@ proc core::draw_mos {} {
     lappend blocks [list tsd_core_logic [block tsd_core_logic [list \
         [list channel top {VSS VPB VDD}] \
         [list row p $p] \
-        [list channel p_side {CH T1 TSD_N HOTB HOT VB INP RSELX RSELI RSELB ENX ENI ENB RDY HOLD HN TSTI}] \
-        [list channel n_side {TSD_N HOTB HOT HOLD VB T1 INP RSELX RSELN RSELI RSELB ENX ENI ENB RDY STARTUP TSTI}] \
+        [list channel p_side {CH T1 TSD_N HOTB HOTA HOT VB INP RSELX RSELI RSELB ENX ENI ENB RDY HOLD HN TSTI ARMED}] \
+        [list channel n_side {TSD_N HOTB HOTA HS HOT HOLD VB T1 INP RSELX RSELN RSELI RSELB ENX ENI ENB RDY STARTUP TSTI ARMED}] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
 
@@ -364,6 +383,15 @@ proc core::draw_mos {} {
         [list row p $p] \
         [list channel p_side {DIP STORED}] \
         [list channel n_side {DIP STORED VDD RDY}] \
+        [list row n $n] \
+        [list channel bottom {VSS}]]]]
+
+    lassign [arm_rows] p n
+    lappend blocks [list tsd_core_arm [block tsd_core_arm [list \
+        [list channel top {VPB VDD}] \
+        [list row p $p] \
+        [list channel p_side {ARM ARMB ARMED}] \
+        [list channel n_side {ARM ARMB ARMED HOLD}] \
         [list row n $n] \
         [list channel bottom {VSS}]]]]
 

@@ -82,13 +82,16 @@ C {lab_pin.sym} 140 50 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {second stage} 480 -460 0 0 0.4 0.4 {}
 T {m6 is one unit. m5 has twice the w/l of m3,
-so no systematic offset at 1 ua} 480 -420 0 0 0.25 0.25 {}
+so no systematic offset at 1 ua. m5 is 2/2 um, not
+8/8: its gate was most of n2's capacitance, and n2
+must recover from the start-up overdrive within the
+hold} 480 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -300 0 0 {name=M6 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -250 0 1 {name=l28 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 520 -300 0 0 {name=l29 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 580 -350 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 -300 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -200 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -200 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -200 0 0 {name=l32 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 580 -150 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 -200 0 1 {name=l34 sig_type=std_logic lab=VSS}
