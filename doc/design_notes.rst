@@ -571,3 +571,64 @@ Fix
    extracted (LVS clean), and bench trim_steps at tt on it missed trim_monotonic: the trip at RSEL
    low fell by 5.3 C from code 15 to code 16 (signoff sim signoff/tsd.toml trim_steps, on the
    files of commit a4db3dc).
+
+Trim search read a latched false trip
+-------------------------------------
+
+Symptom
+   The production search (bench trim) ended on codes up to six steps from the one whose trip
+   is nearest 125 C. On the schematic of commit fa2c589 the trimmed 125 C error was +0.55 C at
+   tt (code 1), -0.55 C at slow, +2.15 C at fast, -0.35 C at fast_lowv and +0.75 C at
+   slow_highv, and the CI run of commit 7d25687 (both blocks extracted) gave -0.95 to +1.45 C.
+
+Cause
+   Two effects, both at the end of the power-up hold. During the hold the start-up overshoot
+   holds VB_sel - VA at about 30 mV at tt and 95 mV at fast 1 us after EN reaches the supply,
+   and the comparator's first stage saturates with N2 near 0.1 V. Once the input returns near
+   zero, only the pair's small difference current recharges N2, and M5's 8/8 um gate was most
+   of N2's capacitance: at tt, code 0 and 125.17 C, N2 had climbed to 0.35 V of its 0.65 V
+   balance when the hold ended, so HOT rose whatever the sign of the input. At fast, VB_sel - VA was still 1.6 mV above its
+   final value at the hold's end (schematic). Because the hysteresis leg switched with HOT at
+   once, either false HOT lifted the compared voltage by the full hysteresis and latched.
+
+Fix
+   M5 is 2/2 um, the same W/L with a sixteenth of the gate area. The hysteresis leg is now
+   armed after a delay. MRAR empties ARM while HOLD is high, and MRAP, sized as MRDP (about
+   50 nA), then charges it into the 10/10 um gate of MCAR. MARP and MARN, sized as MHP and MHN,
+   switch near an NMOS threshold, and MAEP and MAEN sharpen the edge into ARMED. HOTB is
+   NAND(HOT, ARMED) and its inverse HOTA drives MPHD, so the leg feeds T1 only when HOT is high
+   and armed. At tt and 125.17 C that happens 4.5 us after the hold on the schematic and 6.1 us
+   with both blocks extracted. TSD_N still follows HOT from the end of the hold, and TEST's
+   fall and a supply dip still restart the hold, which empties ARM. Without MAEP and MAEN,
+   ARM's ramp drove the NAND directly and HOTB took about 1 us to cross.
+
+   Bench trim then met its four rows (signoff sim signoff/tsd.toml trim, five corners and 10
+   mismatch samples at tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - netlists
+        - trimmed_err0_c
+        - trimmed_err1_c
+      * - schematic, five corners
+        - -0.25 to +0.25 C
+        - +0.45 to +0.85 C
+      * - both blocks extracted, five corners
+        - -0.25 to +0.05 C
+        - +0.45 to +0.65 C
+      * - both blocks extracted, 10 samples at tt
+        - -0.25 to +0.05 C
+        - +0.25 to +0.65 C
+
+   At slow the search still ends one code low (-0.25 C): the hold ends about 16 us after EN
+   there, and a sub-millivolt overdrive from the cold side has not flipped the comparator by
+   the read. With both blocks extracted, TSD_N was valid at most 13.7 us after EN and 11.4 us
+   after the supply ramp (slow, 165 C), and the start-up, brownout, dip and test-mode rows
+   were met at the five corners (benches startup, startup_band and test_mode). At tt, on the
+   schematic and extracted alike, the sweep gave 125.1 and 145.7 C with 17.0 and 16.8 C of
+   hysteresis and the supply current was 16.8 uA (19.6 uA with every input at 0.7 VDD). The
+   1 ms edges drew at most 439 uA extracted and 464 uA on the schematic (benches sweep, idd
+   and input_edge). The schematic's start-up run at 165 C stops with "Timestep too small" in an
+   npn13G2 unit at slow and fast_lowv, where the extracted runs are clean (entry "Start-up
+   bench stalled on a 10 ns EN edge at 165 C").

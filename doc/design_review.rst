@@ -550,7 +550,7 @@ runs; "schematic" means the core's schematic with the bias core's, "extracted" b
        so that the typical difference is 20.5 C rather than the plan's 20.0 C (R13-1)
      - rows trim_145 and trim_145_mismatch
      - T1 at 70 of 82 units: 125.38 and 145.88 C at tt (bench model's transistor trips,
-       extracted). The trimmed rows are open (R13-4)
+       extracted). The trimmed rows are met (R13-4)
    * - R11-6
      - a trim that switches string units puts a 1 to 4 kOhm switch in series with the string
        current, a 0.7 C step is below that resistance, and code 0 moves with the corner
@@ -576,7 +576,7 @@ runs; "schematic" means the core's schematic with the bias core's, "extracted" b
        NOR(RDY, TEST), and TEST empties RDY, so TEST's fall restarts the power-up hold
      - bench trim; row test_mode_band
      - test mode met (bench test_mode, five corners, schematic and extracted); the search is
-       open (R13-4)
+       met (R13-4)
    * - R13-1
      - fast, Q2's leakage doubled: code 8 trims the 125 C trip to 125.14 C and leaves the 145 C
        trip at 143.40 C, 1.60 C low, and 1.67 to 1.84 C low over ten seeds, because the leakage
@@ -612,11 +612,15 @@ runs; "schematic" means the core's schematic with the bias core's, "extracted" b
        latches it. At fast VB_sel - VA is still 16 mV off when the hold ends (trimmed +2.45 C).
        At slow a 1 mV overdrive has not flipped the comparator by the read (-0.75 C)
      - the trimmed rows are missed at every corner
-     - not made yet. The hysteresis leg must stay off for a few microseconds after the hold, so
-       that a false HOT at the hold's end cannot latch, and the hold must outlast the bias
-       settling at fast
+     - M5 at 2/2 um (same W/L, a sixteenth of the gate on N2), so at tt N2 recovers from the
+       start-up overdrive within the hold. The hysteresis leg is armed about 5 us after the hold: ARM is
+       emptied while HOLD is high and charged by MRAP into MCAR, and HOTB is NAND(HOT, ARMED),
+       so a false HOT at the hold's end cannot latch and the input settles before the leg can
+       switch. TSD_N still follows HOT from the hold's end
      - rows trim_125, trim_145, trim_125_mismatch, trim_145_mismatch
-     - open (signoff/pending), schematic figures from bench trim at the five corners
+     - met: trimmed errors -0.25 to +0.05 C at 125 C and +0.45 to +0.65 C at 145 C at the five
+       corners, -0.25 to +0.05 C and +0.25 to +0.65 C over 10 samples at tt (bench trim,
+       extracted); -0.25 to +0.25 C and +0.45 to +0.85 C on the schematic
 
 Unit Gummel run (DR11)
 ----------------------

@@ -46,7 +46,8 @@ between VB and VSS, so no switch sits in series with a current that sets VB. The
 each way at 125 C. TEST steers 2.5 units of test current and the diode leg's unit into VB and
 leaves VA to QA, so the selected tap rises above VA at any temperature from -40 C; TEST also
 empties RDY and holds HOLD low, so its fall restarts the power-up hold. The production search
-of the trim code does not reach its targets yet (signoff/pending, doc/design_review.rst R13-4).
+reads TSD_N 20 us after EN rises at 125.17 C and ends on a code whose trip lies within 0.25 C of
+125 C at the five corners (doc/design_review.rst R13-4).
 
 EN, RSEL, TRIM[5:0] and TEST are 3.3 V CMOS inputs. Each enters a buffer whose first stage
 switches at 0.51 to 0.52 VDD over the corners and draws about 0.1 to 0.2 uA with its input at
@@ -59,8 +60,9 @@ measured since the core's stage was narrowed), and with EN low the range buffer 
 whatever the level of RSEL. After EN rises, after a supply ramp
 with EN tied high, or after the supply dips below about 1.3 V, HOT is held low for about 10 us
 from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
-hysteresis switch is driven from HOT inside the core, so nothing hung on the TSD_N pin enters
-the hysteresis loop (row load_shift).
+hysteresis leg is armed about 5 us after the hold ends, so a false HOT while the comparator
+recovers from its start-up overdrive cannot latch. The hysteresis switch is driven from HOT
+inside the core, so nothing hung on the TSD_N pin enters the hysteresis loop (row load_shift).
 
 ## Results
 
@@ -168,8 +170,8 @@ Both blocks are drawn by short Magic scripts, `layout/tsd_core.tcl` and `layout/
 which place the kit's devices and wire them with the procedures of `layout/draw.tcl` (rectangles,
 vias, pins, straps, tie rings, and rows of MOS devices strapped to channel tracks). `make layout`
 writes `build/gds/tsd_core.gds` and `build/gds/tsd_bias.gds`, and adds to the core the EXTBlock
-layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 493.6 by 266.8 um
-(131,680 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
+layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 496.0 by 293.0 um
+(145,346 um2) and the bias core 177.4 by 71.1 um (12,615 um2).
 
 ![drawn core](doc/tsd_core_layout.png)
 
@@ -180,7 +182,7 @@ layer that Magic leaves off rppd (`layout/extblock.py`). The core measures 493.6
 | comparator | input pair and load each split in two and placed ABBA, with dummies, the pair in its own n-well on TAIL |
 | rppd string and R1 | one array of 82 and 50 units with dummies in three rows, each group mirrored through the array's centre, T1 taken inside the array |
 | VA array | 16 npn13G2 in a 4 by 4 block inside a substrate tie ring |
-| logic and supply-dip detector | the tap switches, the hold and the output in two rows; the trim and test switches, and the trim and test buffers, in two blocks of two rows; the input stages of EN, RSEL, TEST and TRIM in a block of one PMOS and two NMOS rows; the dip inverter in a block of its own, its n-well on STORED |
+| logic and supply-dip detector | the tap switches, the hold and the output in two rows; the trim and test switches, and the trim and test buffers, in two blocks of two rows; the input stages of EN, RSEL, TEST and TRIM in a block of one PMOS and two NMOS rows; the dip inverter in a block of its own, its n-well on STORED; the hysteresis arming delay in a block of two rows |
 | capacitors | CINP, CRDY and CVA stacked over the VA array |
 
 ![drawn bias core](doc/tsd_bias_layout.png)
