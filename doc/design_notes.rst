@@ -631,6 +631,6 @@ Fix
    1 ms edges drew at most 439 uA extracted and 464 uA on the schematic (benches sweep, idd
    and input_edge). Extracted at tt, bench model agreed with the transistors to 0.12 C, bench
    trim_steps gave steps of 0.353 C, ranges of +10.97 and -11.24 C and a monotonic trim, and
-   bench load moved no trip. The schematic's start-up run at 165 C stops with "Timestep too small" in an
-   npn13G2 unit at slow and fast_lowv, where the extracted runs are clean (entry "Start-up
-   bench stalled on a 10 ns EN edge at 165 C").
+   bench load moved no trip. The schematic's start-up run at 165 C stops with "Timestep too
+   small" in an npn13G2 unit at slow and fast_lowv, where the extracted runs are clean (entry
+   "Start-up bench stalled on a 10 ns EN edge at 165 C").
