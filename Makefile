@@ -83,16 +83,16 @@ mc: netlist extracted
 	@echo "shares above: model block runs at corner tt, seeds 1 to $(SHARE_SEEDS), $(SIMULATED), runs in build/signoff/tsd.sim.model/spec/model/tt/mismatch"
 
 # once outside CI, J= limiting the cores: the trips of every trim code at tt, and the production
-# search at the crossings and with Q2's leakage doubled, recorded under doc/trim
+# search at the crossings and with Q2's leakage doubled at tt and fast, recorded under doc/trim
 TRIM_CODES := $(shell seq -s, -32 31)
 trim: netlist extracted
 	$(SIGNOFF_SIM) trim_codes --corner tt --at code=$(TRIM_CODES) $(if $(J),-j $(J))
-	$(SIGNOFF_SIM) trim_leak --corner tt --samples 0 $(if $(J),-j $(J))
+	$(SIGNOFF_SIM) trim_leak --corner tt,fast --samples 0 $(if $(J),-j $(J))
 	signoff sim benches/crossings.toml trim --samples 0 $(if $(J),-j $(J))
 	python3 -m meas.trim_record build/signoff/tsd.sim.trim_codes/spec/trim_codes tt \
 	  build/signoff/crossings.sim.trim/spec/trim build/signoff/tsd.sim.trim_leak/spec/trim_leak \
 	  --record doc/trim/codes.csv doc/trim/search.csv
-	@echo "figures above: $(SIMULATED), benches trim_codes and trim_leak at tt and trim at the crossings, runs in build/signoff"
+	@echo "figures above: $(SIMULATED), bench trim_codes at tt, trim_leak at tt and fast, trim at the crossings, runs in build/signoff"
 
 # the model's block runs and the transistors' trip at one corner
 model: netlist extracted
