@@ -655,3 +655,75 @@ One npn13G2 unit with VCB = 0, typical corner, emitter current from 5 nA to 1 uA
 The card states nf = 1.018. The slope stays within 3 % of it up to 165 C, with the rise at low
 current coming from the card's non-ideal base current. Below 0.65 V and above 125 C these are the
 card's extrapolation, not measured silicon.
+
+Review of the arming change
+---------------------------
+
+The arming of the hysteresis leg (R13-4) was then put through review runs on both drawn blocks
+extracted, each case chosen to break it. The cases ran in decks built from bench startup, with EN
+rising at 5 us in 1 us, a 2 pF load on TSD_N and the die at 125.17 C unless stated. Where a case
+needs the die a fraction of a degree from the trip, a DC source in series with the gates of the
+comparator's INP pair sets the overdrive instead, at 2.76 mV/C (tt). "Hold" is HOLD's fall through
+VDD/2 and "armed" is ARMED's rise. On the same files, benches startup (tt, slow and fast),
+startup_band (tt) and test_mode (fast) met every row (signoff sim, extracted), with TSD_N valid at
+most 13.7 us after EN at slow and 165 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R13-5
+     - tt, INP 0.1 to 0.5 mV above its balance (within 0.2 C of the trip): TSD_N falls, rises and
+       falls again between the hold (17.24 us) and arming (23.38 us), at 18.08, 20.17 and 22.15 us
+       with 0.5 mV. Fast gives the same three edges at three overdrives spread over 0.6 mV. When HOT
+       switches, VPC rises by about 36 mV and VB_sel - VA swings by +10 mV and then -6 mV, so the
+       comparator rings. With ARM held empty, TSD_N toggled with a period of about 4.4 us until the
+       run ended at 50 us. Slow gave at most one edge at three overdrives
+     - up to three TSD_N edges at start-up near the trip. The level after arming is right
+     - drive TSD_N from HOTA, so it changes only once armed. That adds the arm delay to the start-up
+       rows, and at slow it puts arming 23 us after EN begins to rise, past the 20 us read of the
+       trim search, so the delay must be cut first. Otherwise the kick must be kept off VPC. In the
+       deck, 50 pF from VPC to VDD left one edge after arming, while 2 pF left all three, so VPC
+       carries the kick. The coupling device was not isolated
+     - scratch decks from bench startup (extracted)
+     - open
+   * - R13-6
+     - the arm delay over process and temperature, from the hold to arming: 11.2, 8.6, 6.1 and 4.9
+       us at tt (-40, 27, 125.17 and 165 C), 10.1, 5.5 and 4.4 us at fast (-40, 125.17 and 165 C),
+       11.9, 6.4 and 5.0 us at slow. At fast and 165 C ARM reaches 3.599 V of 3.6 V, so MRAP outruns
+       the leakage of MRAR
+     - none. The delay is bounded and arming never fails. It is about 5 us only when hot
+     - none in the circuit. The start-up text should give 4.4 to 11.9 us
+     - scratch decks from bench startup (extracted)
+     - met
+   * - R13-7
+     - tt, die 5 mV above the trip, a restart 2 to 3 us after the hold: TEST pulses of 1 us and 0.1
+       us, EN low for 0.2 us, and the supply at 1.0 V for 0.5 us. Each raised HOLD again, emptied
+       ARM and armed 6.2 us after the new hold. On the dip's return ARMED stayed above VDD/2 for
+       0.12 us before HOLD rose, with HOT low
+     - none. The leg was never left half armed and never fed T1 during a restart
+     - none
+     - scratch decks from bench startup (extracted)
+     - met
+   * - R13-8
+     - supply current of the arming logic. With EN low and TEST high, ARM settles at 44 mV and the
+       macro draws 0.091 uA against 0.084 uA with TEST low (fast, 165 C, 3.6 V, operating point).
+       While arming at tt, MAEP and MAEN draw a 74 uA peak for about 0.3 us at ARMED's edge, and
+       MARP adds about 0.6 uA, which falls over the tens of microseconds ARM takes to reach VDD
+     - none. No static current remains once ARM is at either rail
+     - none
+     - scratch decks from bench startup (extracted)
+     - met
+   * - R13-9
+     - tt, white noise of 300 uV rms at 20 ns steps (about 60 nV/sqrt(Hz)) in series with INP, with
+       the overdrive at 0 and at 1.2 mV, outside the ringing of R13-5
+     - none. TSD_N made no edge beyond the one its overdrive sets
+     - none
+     - scratch decks from bench startup (extracted)
+     - met
