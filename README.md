@@ -60,8 +60,10 @@ measured since the core's stage was narrowed), and with EN low the range buffer 
 whatever the level of RSEL. After EN rises, after a supply ramp
 with EN tied high, or after the supply dips below about 1.3 V, HOT is held low for about 10 us
 from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
-hysteresis leg is armed about 5 us after the hold ends, so a false HOT while the comparator
-recovers from its start-up overdrive cannot latch. The hysteresis switch is driven from HOT
+hysteresis leg is armed 4.4 to 11.9 us after the hold ends (shorter when hot), so a false HOT
+while the comparator recovers from its start-up overdrive cannot latch. With the die within about
+0.2 C of the trip when EN rises, TSD_N can fall, rise and fall again before the leg is armed
+(doc/design_review.rst, R13-5; signoff/pending). The hysteresis switch is driven from HOT
 inside the core, so nothing hung on the TSD_N pin enters the hysteresis loop (row load_shift).
 
 ## Results
