@@ -585,8 +585,9 @@ runs; "schematic" means the core's schematic with the bias core's, "extracted" b
      - T1 at 70 of 82 units instead of 6/7 of VB, which moves the typical difference from 20.0
        to 20.5 C and every trimmed 145 C error by about +0.5 C
      - make trim (the search at twice the leakage)
-     - the difference is 20.46 C at tt on the schematic (comparator inputs crossing); make trim
-       is not recorded yet (signoff/pending)
+     - the difference is 20.46 C at tt on the schematic (comparator inputs crossing). make trim
+       (doc/trim/search.csv, extracted, on the circuit of commit 46fb2c0): with the leakage
+       doubled the search ends 0.15 C and 1.05 C off at fast, -0.05 C and 1.45 C off at tt
    * - R13-2
      - the drawn core lacked every new device while tsd_top already passed TEST and TRIM to it
      - every row on the extracted core blocked
