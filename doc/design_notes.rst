@@ -574,6 +574,30 @@ Fix
    Jacobian is nearly singular there, and the coarse grid keeps its points as far from the folds
    as bench sweep's own coarse sweeps, which ran at every corner.
 
+A pull's pass of bench load started off the running bias
+--------------------------------------------------------
+
+Symptom
+   In the CI run of commit 49e89f1, bench load gave no value at fast_lowv: in the falling fine
+   sweep at RSEL high, the pass with TSD_N pulled to VDD started at 145.3 C with V(E2) at 0.150 V
+   against the running 0.132 V, and the post script rejected it. The other four corners gave a
+   largest move of 0.09 C.
+
+Cause
+   The fine sweep is one nested .dc, temperature inside and the pull outside, so each pull's pass
+   starts from a fresh operating point. That one failed gmin and source stepping, and ngspice's
+   transient operating point, its last fallback, ended on a state 14 % off the running bias. The
+   deck checks the first point against 0.95 to 1.2 times the ideal dVBE, looser than the post
+   script's 10 % against the anchors, so it kept the sweep. Which point lands there moved with the
+   arming change, as such landings do (entry "Fresh operating points").
+
+Fix
+   Not made. A deck that checked the first point of every pass and retried 0.5 C further out on
+   a shifted grid landed on the same state at 145.8 C (signoff sim of bench load at fast_lowv,
+   both blocks extracted). Row load_shift stands in signoff/pending. A tighter check in the deck
+   (the running ratio lies between 1.017 and 1.040 at every point of every fine sweep of that CI
+   run) and a start away from this fresh operating point are the next steps.
+
 The model's mirror block lost VA
 --------------------------------
 
