@@ -68,74 +68,89 @@ inside the core, so nothing hung on the TSD_N pin enters the hysteresis loop (ro
 
 ## Results
 
-The table below was made before TRIM and TEST were added, and its own run has not been repeated
-on the present circuit: the core's string, sense units and input stages have changed since. On
-the present circuit, the CI run of commit 7d25687 (both blocks extracted, the five corners of the
-table) gave rising trips of 123.5 to 127.9 C at RSEL low and 144.5 to 147.9 C at RSEL high,
-hystereses of 17.0 C (RSEL low, tt) and 16.0 to 17.2 C (RSEL high), 16.8 uA at tt, 19.6 uA with
-every input at 0.7 VDD (TEST included, so in test mode), 5.5e-4 uA with EN low, at most 0.09 C of
-trip move from the TSD_N load, and trips of 122.6 / 142.1 C and 121.4 / 138.9 C at fast with Q2's
-leakage doubled and four times. The trim steps were 0.35 C at 125 C, with 10.8 C up and 11.2 C
-down at the worst corner, monotonic at both settings; TEST tripped the macro at 27 and -40 C and
-released it within the hold. Bench model met model_agreement at 0.14 C at tt and at most 0.11 C
-at the other corners on the files of commit a4db3dc. In that CI run, the trimmed trips of the
-production search, the mismatch sigma and the supply-step rows had no value or were missed; they
-stand in signoff/pending with their reasons, and doc/design_review.rst (R11-5 to R13-4) holds the
-trim and test review.
+The table gives every row of `signoff/tsd.toml` from its run in the CI run of commit 49e89f1 (62
+minutes on 8 cores), with both drawn blocks simulated from their extractions, at the five corners
+of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv (ff, 2.7 V) and
+slow_highv (ss, 3.6 V). The start-up rows run at -40, 27 and 165 C at every corner, and the
+mismatch rows over fixed seeds at tt. The tt column lists each of the row's runs at tt.
 
-The extracted columns come from `signoff run signoff/tsd.toml` in the CI run of commit 22bf94a,
-at the five corners of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V),
-fast_lowv (ff, 2.7 V) and slow_highv (ss, 3.6 V). Every row there simulates both drawn blocks
-from their extractions (`make extracted`). The start-up rows run at -40, 27 and 165 C at every
-corner. The crossings column comes from `make crossings` (doc/crossings.csv, doc/corners.rst): the
-five corners where process, passives and HBT pull against temperature and supply, and the six
-where rppd and MIM are crossed against npn13G2 at the process, supply and temperature of tt, slow
-and fast. The model column comes from bench model in the CI run, and the 200-seed row and its
-block shares from `make mc` (doc/corners.rst).
-
-| figure | limit | extracted, tt | extracted, five corners | crossings, eleven corners | model, tt / five corners |
+| row | figure | limit | tt | every run of the row | status |
 |---|---|---|---|---|---|
-| rising trip, RSEL low | 117 to 133 C | 125.3 C | 123.7 to 128.1 C | 121.1 to 130.6 C | 125.3 C / 123.6 to 128.0 C |
-| rising trip, RSEL high | 137 to 153 C | 146.3 C | 144.9 to 148.3 C | 142.4 to 150.9 C | 146.2 C / 144.9 to 148.3 C |
-| hysteresis, RSEL low | 10 to 25 C | 18.0 C | 17.8 to 18.0 C | not run | 18.0 C / 17.9 to 18.0 C |
-| hysteresis, RSEL high | 10 to 25 C | 17.8 C | 17.0 to 18.0 C | not run | 17.7 C / 17.1 to 18.1 C |
-| trip sigma from mismatch, 30 seeds, RSEL low / high | 2 C at most | 1.29 C / 1.01 C | typical only | not run | in the 200-seed row |
-| trip sigma from mismatch, 200 seeds (make mc), RSEL low / high | 2 C at most | 1.40 C / 1.09 C | typical only | not run | 1.45 C / 1.13 C, block shares in quadrature over 100 seeds |
-| model against the transistors, rising trip, worse setting | 2 C at most | 0.09 C | 0.07 to 0.13 C | not run | not applicable |
-| trip noise, 1 Hz to 10 kHz, RSEL low / high (estimate) | none | not simulated | not simulated | not run | 0.009 C / 0.008 C rms |
-| trips and releases rail to rail, both settings, both directions | yes | yes | yes | not run | not modelled |
-| glitches from a 300 mV, 1 ns supply step, trip - 10 C and + 10 C | none | 0 | 0 | 0 at five | not modelled |
-| supply current, 27 C, 3.3 V | 20 uA at most | 16.5 uA | typical only | not run | not modelled |
-| supply current with EN low, 27 C | 0.1 uA at most | 5.4e-4 uA | typical only | not run | not modelled |
-| TSD_N valid after a 10 us supply ramp, at -40, 27 and 165 C | 20 us at most | 0, 0, 5.5 us | 9.8 us at most | 6.8 us at most, at five | not modelled |
-| TSD_N valid after EN rises, at -40, 27 and 165 C | 20 us at most | 0, 0, 9.6 us | 12.5 us at most | 10.3 us at most, at five | not modelled |
-| bias core within 2 % after ramp or EN, at -40, 27 and 165 C | 20 us at most | 3.2, 2.9, 0.8 us | 8.0 us at most | 7.0 us at most, at five | not modelled |
-| bias loop return ratio, peak | -3 dB at most | -13.0 dB | -13.3 to -13.0 dB | -14.0 to -13.0 dB, at five | not modelled |
-| npn13G2 collector-emitter voltage, start-up and steps | 1.5 V at most | 0.76 V | 0.77 V at most | 0.74 V at most, at five | not modelled |
-| TSD_N after a supply ramp at trip - 5 C, EN tied high | high | high | high | not run | not modelled |
-| TSD_N after a 1 us dropout to 0 V at trip - 10 C, EN tied high | high, no glitch | high, lowest 1.0 of VDD | high, lowest 1.0 of VDD | not run | not modelled |
-| TSD_N after dips to 0.25, 0.5 and 0.75 V for 0.5 and 1 us at trip - 3 C, EN tied high | no glitch (0.5 of VDD) | lowest 1.0 of VDD | lowest 1.0 of VDD | not run | not modelled |
-| trip move with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD | 0.5 C at most | 0 C | 0 C | not run | not modelled |
-| supply current with EN and RSEL at 0.7 VDD | 20 uA at most | 17.2 uA | typical only | not run | not modelled |
-| EN at 0.3 VDD stops the macro | yes | yes | yes | not run | not modelled |
-| 1 ms edges on EN and RSEL: state read, macro stopped by EN | yes | yes | yes | not run | not modelled |
-| highest supply current on those 1 ms edges | 1000 uA at most | 498 uA | 298 to 619 uA | not run | not modelled |
-| trip move with 2 pF and 1 uA to either rail on TSD_N, both trips and hystereses | 0.2 C at most | 0 C | 0 C | not run | not modelled |
-| trips with Q2's collector leakage doubled, RSEL low / high | 117 to 133 C / 137 to 153 C | 124.4 / 143.6 C | fast: 122.9 / 142.6 C | not run | not modelled |
-| trips with Q2's collector leakage four times its own, RSEL low / high | 117 to 133 C / 137 to 153 C | 122.9 / 139.9 C | fast: 121.4 / 139.4 C | not run | not modelled |
+| function_typ | Whole macro trips and releases, typical corner | yes | yes | yes in 1 runs | met |
+| function | Whole macro trips and releases, every corner | yes | yes | yes in 5 runs | met |
+| trip_125 | Rising trip, RSEL=0, untrimmed, mismatch excluded, core extracted | 117 to 133 C | 125.1 C | 123.5 C to 127.9 C over 5 runs | met |
+| trip_145 | Rising trip, RSEL=1, untrimmed, mismatch excluded, core extracted | 137 to 153 C | 145.7 C | 144.5 C to 147.9 C over 5 runs | met |
+| hyst_125 | Hysteresis, RSEL=0: rising trip less falling release | 10 to 25 C | 17 C | 17 C in 5 runs | met |
+| hyst_145 | Hysteresis, RSEL=1: rising trip less falling release | 10 to 25 C | 16.8 C | 16.2 C to 17.2 C over 5 runs | met |
+| sigma_125 | Mismatch sigma of the rising trip, RSEL=0, typical | 2 C at most | 1.503 C | sigma of 30 samples | met |
+| sigma_145 | Mismatch sigma of the rising trip, RSEL=1, typical | 2 C at most | 1.192 C | sigma of 30 samples | met |
+| supply_step | Glitches on TSD_N from a 300 mV, 1 ns supply step at trip -10 C and +10 C | none | 0 | 0 in 5 runs | met |
+| supply_current | Supply current at 27 C and 3.3 V, taken from a transient, worse RSEL setting | 20 uA at most | 16.82 uA | 16.82 uA in 1 runs | met |
+| startup_ramp | TSD_N valid after a 10 us supply ramp | 20 us at most | 0 us, 0 us, 6.729 us | 0 us to 11.41 us over 15 runs | met |
+| startup_en | TSD_N valid after EN rises | 20 us at most | 0 us, 0 us, 10.39 us | 0 us to 13.68 us over 15 runs | met |
+| startup_high_ramp | TSD_N reads high after the supply ramp at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD, 1 of VDD | 1 of VDD in 10 runs | met |
+| startup_low_ramp | TSD_N reads low after the supply ramp at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in 5 runs | met |
+| startup_high_en | TSD_N reads high after EN rises at -40 C and 27 C | 0.9 of VDD at least | 1 of VDD, 1 of VDD | 1 of VDD in 10 runs | met |
+| startup_low_en | TSD_N reads low after EN rises at 165 C | 0.1 of VDD at most | 0 of VDD | 0 of VDD in 5 runs | met |
+| bias_startup | Bias core within 2 % of its running current, the later of ramp and EN | 20 us at most | 3.962 us, 3.324 us, 2.77 us | 0.997 us to 12.34 us over 15 runs | met |
+| bias_stability | Peak magnitude over frequency of the bias core's positive-feedback return ratio | -3 dB at most | -12.98 dB | -13.28 dB to -12.98 dB over 5 runs | met |
+| npn_collector_startup | Highest npn13G2 collector-emitter voltage, supply ramp and EN cycle | 1.5 V at most | 0.7573 V, 0.6696 V, 0.4646 V | 0.4505 V to 0.77 V over 15 runs | met |
+| npn_collector_step | Highest npn13G2 collector-emitter voltage, supply steps | 1.5 V at most | 0.5414 V | 0.5395 V to 0.5545 V over 5 runs | met |
+| model_agreement | Model against transistors, rising trip, worse RSEL setting, absolute error | 2 C at most | 0.1211 C | 0.1211 C in 1 runs | met |
+| trip_125_tight | Rising trip, RSEL=0, within 5 C over all corners, extracted | 120 to 130 C | 125.1 C | 123.5 C to 127.9 C over 5 runs | met (stretch) |
+| trip_145_tight | Rising trip, RSEL=1, within 5 C over all corners, extracted | 140 to 150 C | 145.7 C | 144.5 C to 147.9 C over 5 runs | met (stretch) |
+| input_edge | With 1 ms edges, TSD_N reads its state after EN rises and through RSEL rising and falling, and EN falling stops the macro | yes | yes | yes in 5 runs | met |
+| input_edge_current | Highest supply current while EN or RSEL passes its threshold on a 1 ms edge | 1000 uA at most | 439.2 uA | 296.8 uA to 685.7 uA over 5 runs | met |
+| load_shift | Largest move of a rising trip or a hysteresis, either RSEL setting, with 2 pF and 1 uA pulled to VDD or to VSS on TSD_N against none | 0.2 C at most | 0 C | 0 to 0.09 C over 4 runs, fast_lowv without a value | not measured (pending) |
+| shutdown_current | Supply current with EN low at 27 C and 3.3 V, from a transient | 0.1 uA at most | 0.0005596 uA | 0.0005596 uA in 1 runs | met |
+| trip_input_levels | Largest move of a rising trip with EN at 0.7 VDD and RSEL at 0.3 or 0.7 VDD against the rails | 0.5 C at most | 0 C | 0 C in 5 runs | met |
+| supply_current_levels | Supply current at 27 C and 3.3 V with EN, RSEL, TEST and TRIM[5:0] at 0.7 VDD, which is test mode: TSD_N low, core running | 20 uA at most | 19.56 uA | 19.56 uA in 1 runs | met |
+| shutdown_low_level | The macro stops, V(E2) under 5 mV and TSD_N high, with EN at 0.3 VDD | yes | yes | yes in 5 runs | met |
+| trip_125_leakage | Rising trip, RSEL=0, with Q2's collector-substrate leakage doubled | 117 to 133 C | 124.4 C | 122.6 C to 124.4 C over 2 runs | met |
+| trip_145_leakage | Rising trip, RSEL=1, with Q2's collector-substrate leakage doubled | 137 to 153 C | 143.1 C | 142.1 C to 143.1 C over 2 runs | met |
+| trip_125_leakage4 | Rising trip, RSEL=0, with Q2's collector-substrate leakage four times its own | 117 to 133 C | 122.6 C | 121.4 C to 122.6 C over 2 runs | met |
+| trip_145_leakage4 | Rising trip, RSEL=1, with Q2's collector-substrate leakage four times its own | 137 to 153 C | 139.6 C | 138.9 C to 139.6 C over 2 runs | met |
+| startup_in_band | TSD_N reads high after a 10 us supply ramp at the measured trip - 5 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in 5 runs | met |
+| brownout_release | TSD_N reads high 39 us after a 1 us supply dropout at the measured trip - 10 C, EN tied to VDD | 0.9 of VDD at least | 1 of VDD | 1 of VDD in 5 runs | met |
+| brownout_glitch | Lowest TSD_N over VDD after the supply returns from that dropout | 0.5 of VDD at least | 1 of VDD | 0.9989 of VDD to 1 of VDD over 5 runs | met |
+| brownout_shallow | Lowest TSD_N over VDD from 0.1 us after the supply returns from dips to 0.25, 0.5 and 0.75 V for 0.5 and 1 us at the measured trip - 3 C, EN tied to VDD | 0.5 of VDD at least | 1 of VDD | 1 of VDD to 1 of VDD over 5 runs | met |
+| supply_step_band | Glitches on TSD_N from the supply step, tripped state at the release + 10 C | none | 0 | 0 in 5 runs | met |
+| sweep_op_agreement | V(E2) and VA at a .dc temp point against a plain .op at that temperature | 1 mV at most | 0.001 mV | 0.001 mV to 0.006 mV over 5 runs | met |
+| model_agreement_corners | Model against transistors, rising trip, worse RSEL setting, absolute error, every corner | 2 C at most | 0.1211 C | 0.0395 C to 0.1437 C over 5 runs | met |
+| trim_125 | Rising trip at RSEL low less 125 C, with the code that the production search at 125.17 C finds | -0.5 to 0.5 C | -0.15 C | -0.25 C to 0.05 C over 5 runs | met |
+| trim_145 | Rising trip at RSEL high less 145 C, with the code that the production search at 125.17 C finds | -1.5 to 1.5 C | 0.45 C | 0.45 C to 0.65 C over 5 runs | met |
+| trim_125_mismatch | Rising trip at RSEL low less 125 C after the production search, each of 10 mismatch samples, typical | -0.5 to 0.5 C | samples only | -0.25 C to 0.05 C over 10 samples | met |
+| trim_145_mismatch | Rising trip at RSEL high less 145 C after the production search at 125.17 C, each of 10 mismatch samples, typical | -1.5 to 1.5 C | samples only | 0.25 C to 0.65 C over 10 samples | met |
+| trim_step | Larger move of the rising trip at RSEL low from code -1 to 0 and from 0 to +1 | 0.5 C at most | 0.353 C | 0.351 C to 0.354 C over 5 runs | met |
+| trim_range_up | Rising trip at RSEL low, code +31 less code 0 | 9.5 C at least | 10.97 C | 10.75 C to 11.09 C over 5 runs | met |
+| trim_range_down | Rising trip at RSEL low, code 0 less code -32 | 9.5 C at least | 11.24 C | 11.2 C to 11.25 C over 5 runs | met |
+| trim_monotonic | The rising trip rises with the code over every measured code, at both RSEL settings | yes | yes | yes in 5 runs | met |
+| test_mode_trips | At 27 C and at -40 C, TSD_N reads high before TEST and low 140 us after TEST rises, with the core running | yes | yes | yes in 5 runs | met |
+| test_mode_release | At 27 C and at -40 C, TSD_N stays high from 3 us to 30 us after TEST falls | yes | yes | yes in 5 runs | met |
+| test_mode_band | At the measured trip - 15 C, RSEL low, inside the hysteresis band, a TEST pulse pulls TSD_N low and it stays high from 3 us to 30 us after TEST falls | yes | yes | yes in 5 runs | met |
+
+In that run `signoff/tsd_core.toml` and `signoff/tsd_bias.toml`, which hold DRC, LVS and one trip
+row each on their own extraction, ended SIGNOFF PASS, and the three planted faults of
+`signoff/tsd.toml` were each caught by their row. `signoff/tsd.toml` itself ended SIGNOFF FAIL on
+row load_shift alone, which had no value at fast_lowv; that row now stands in `signoff/pending`
+with its reason, together with the whole macro drawn as one, which is not built yet, and the
+chatter of TSD_N before the hysteresis is armed (doc/design_review.rst, R13-5). The arming change
+raised the trip sigma at RSEL low from 1.19 C (CI run of commit d5e963d, before it) to 1.50 C.
+
+`make trim` recorded every code at tt and the production search at the eleven crossings and with
+Q2's leakage doubled at tt and fast (doc/trim, both blocks extracted, on the circuit of commit
+46fb2c0). The trip rises with the code in steps of 0.28 to 0.39 C at RSEL low and 0.23 to 0.33 C
+at RSEL high, over 113.9 to 136.2 C and 136.5 to 154.0 C. The search ended within 0.35 C of 125 C
+and within 1.45 C of 145 C in every one of those runs.
 
 Each doubling of Q2's collector-substrate leakage, which no kit corner varies, lowers the 125 C
-trip by 1.0 to 1.5 C and the 145 C trip by 2.5 to 3.7 C at tt, the second doubling more than the
-first (benches trip, trip_leak and trip_leak4 at tt; 0.7 to 1.5 C and 2.3 to 3.2 C at fast). The
-stretch rows (trips within 5 C) are met at the five locked corners and missed at the crossings,
-where rppd against npn13G2 spreads the 125 C trip over 9.5 C: the untrimmed trip cannot get much
-narrower, because VA moves by VT ln of both spreads, which are independent.
+trip by 0.7 to 1.8 C and the 145 C trip by 2.4 to 3.5 C at tt and fast (rows trip_125_leakage to
+trip_145_leakage4 above).
 
-In the CI run of commit 7d25687 the two drawn blocks' own configurations, of kind analog, which
-hold DRC, LVS and one trip row each on their extraction, ended SIGNOFF PASS. The main one, of kind
-models as locked, does not: `signoff/pending`, which `make test` prints, lists the whole macro
-drawn as one, which is not built yet, and the rows of the trim search, the mismatch sigma and the
-supply step named above.
+Older records, made before TRIM and TEST were added and not repeated on the present circuit: the
+crossings of `make crossings` (doc/crossings.csv, doc/corners.rst) put the untrimmed 125 C trip at
+121.1 to 130.6 C over eleven corners where rppd and npn13G2 pull against process, supply and
+temperature, and the 200 seeds of `make mc` (doc/mc) gave trip sigmas of 1.40 and 1.09 C.
 
 ## Model
 
@@ -220,9 +235,11 @@ slow_highv). `make model` runs bench model at tt, or at `CORNER=`, and prints th
 releases, hysteresis, noise estimate and its error against the transistors. `make mc` runs bench
 trip on both extractions over 200 fixed mismatch seeds at tt, prints the mean, the sigma with its
 95 % interval and the extreme samples, then each block's share of the sigma from the model; both
-records are written to `doc/mc/`. `make datasheet` writes `doc/datasheet.md` and its plots from
-the last sign-off runs (it starts them where `build/` has none), the model's records,
-`doc/mc/` and `doc/crossings.csv`. `make extracted` writes the netlists that every row simulates,
+records are written to `doc/mc/`. `make trim` runs bench trim_codes for every code at tt, the
+production search at the crossings and bench trim_leak (the search with Q2's leakage doubled) at
+tt and fast, and records them in `doc/trim/`. `make datasheet` writes `doc/datasheet.md` and its
+plots from the last sign-off runs (it starts them where `build/` has none), the model's records,
+`doc/mc/`, `doc/trim/` and `doc/crossings.csv`. `make extracted` writes the netlists that every row simulates,
 `build/pex/tsd_core.spice` and `build/pex/tsd_bias.spice`: signoff's extraction of each drawn
 block with the schematic's selft=0 added to each npn13G2 unit and the shorted dummy units left
 out (`layout/selft.py`). `make pex` writes them and runs bench trip on them at tt. `make
