@@ -574,6 +574,12 @@ Fix
    Jacobian is nearly singular there, and the coarse grid keeps its points as far from the folds
    as bench sweep's own coarse sweeps, which ran at every corner.
 
+   Whole CI runs on a clean clone then took 80 minutes (commit d5e963d, with other runs sharing
+   the cores) and 62 minutes (commit 49e89f1), against about 100 before, and every step row and
+   both sigma rows had values. CI is still far over 30 minutes. Of the 548 core-minutes of
+   signoff/tsd.toml's benches in the first of those runs, bench sweep took 194 (35 runs) and
+   bench load 115 (five runs of up to 27 minutes, each running 12 fine passes of 200 points).
+
 A pull's pass of bench load started off the running bias
 --------------------------------------------------------
 
