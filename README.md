@@ -132,10 +132,12 @@ mismatch rows over fixed seeds at tt. The tt column lists each of the row's runs
 In that run `signoff/tsd_core.toml` and `signoff/tsd_bias.toml`, which hold DRC, LVS and one trip
 row each on their own extraction, ended SIGNOFF PASS, and the three planted faults of
 `signoff/tsd.toml` were each caught by their row. `signoff/tsd.toml` itself ended SIGNOFF FAIL on
-row load_shift alone, which had no value at fast_lowv; that row now stands in `signoff/pending`
-with its reason, together with the whole macro drawn as one, which is not built yet, and the
-chatter of TSD_N before the hysteresis is armed (doc/design_review.rst, R13-5). The arming change
-raised the trip sigma at RSEL low from 1.19 C (CI run of commit d5e963d, before it) to 1.50 C.
+row load_shift alone, which had no value at fast_lowv. That row now stands in `signoff/pending`
+with its reason, and the CI run of commit eaa3f78 (58 minutes), with the same netlists and
+benches, gave the same figures and ended SIGNOFF OPEN. The list also holds the whole macro drawn
+as one, which is not built yet, and the chatter of TSD_N before the hysteresis is armed
+(doc/design_review.rst, R13-5). The arming change raised the trip sigma at RSEL low from 1.19 C
+(CI run of commit d5e963d, before it) to 1.50 C.
 
 `make trim` recorded every code at tt and the production search at the eleven crossings and with
 Q2's leakage doubled at tt and fast (doc/trim, both blocks extracted, on the circuit of commit

@@ -62,7 +62,7 @@ The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The tempera
 
 ## Sign-off
 
-The last run of `signoff run signoff/tsd.toml` ended SIGNOFF FAIL, that of `signoff/tsd_core.toml` SIGNOFF PASS and that of `signoff/tsd_bias.toml` SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit. Every row of `signoff/tsd.toml` simulates tsd_bias and tsd_core from their extracted layouts.
+The last run of `signoff run signoff/tsd.toml` ended SIGNOFF OPEN, that of `signoff/tsd_core.toml` SIGNOFF PASS and that of `signoff/tsd_bias.toml` SIGNOFF PASS. Only a run that ends SIGNOFF PASS is signed off. Every figure below gives its source (the model, the schematic or the extracted layout) and the run that made it. The worst value is the one nearest its limit. Every row of `signoff/tsd.toml` simulates tsd_bias and tsd_core from their extracted layouts.
 
 ## Main figures
 
