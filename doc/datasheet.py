@@ -95,7 +95,8 @@ PORTS = [
     ("EN", "input", "high runs the macro, low stops every current and holds TSD_N high"),
     ("RSEL", "input", "low selects the 125 C trip, high the 145 C trip"),
     ("TRIM[5:0]", "input", "trim code, two's complement; 0 is the untrimmed macro, a higher code trips hotter"),
-    ("TEST", "input", "high trips the macro at any temperature from -40 C through a test current into the string"),
+    ("TEST", "input", "with RSEL low, high trips the macro at any temperature from -40 C through a test current "
+                      "into the string; test mode is run with RSEL low"),
     ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail"),
 ]
 
@@ -857,9 +858,12 @@ def write_markdown(inputs, out):
         "none draws current while it sits at a rail. Each edge of EN and RSEL "
         "may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have "
         "no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, "
-        "most while EN falls. After EN rises "
-        "or the supply comes up, HOT is held low for about 10 us while VA and VB settle, so TSD_N reads high "
-        "until then. A dip of the supply below about 1.3 V (at 125 C) restarts that hold.", "",
+        "most while EN falls. The figure of row input_edge_current is taken with RSEL low while EN falls, "
+        "since the bench brings RSEL back low before EN falls; with RSEL held high the peak while EN falls is "
+        "higher. After EN rises or the supply comes up, HOT is held low for about 10 us from the moment the "
+        "core runs, while VA and VB settle, so TSD_N reads high until then; counted from EN's rise, the hold "
+        "ends well over 10 us later at slow. A dip of the supply below about 1.3 V (at 125 C) restarts that "
+        "hold.", "",
         "TSD_N drives a load of up to 2 pF with 1 uA pulled to VDD or to VSS, and every testbench loads it "
         f"with 2 pF. {load_text}", "")
 
@@ -887,8 +891,9 @@ def write_markdown(inputs, out):
         "11 C each way at 125 C (bench trim_steps at the five corners). Code 0 is the macro that every "
         "untrimmed row judges. A product is trimmed at one probe temperature near 125 C: for each trial "
         "code EN is held low for 10 us and TSD_N is read 20 us after EN rises, and a successive "
-        "approximation ends on the code whose trip is nearest 125 C; one code serves both RSEL settings. "
-        f"{trim_status}", "",
+        "approximation ends on a code whose trip lies near 125 C; one code serves both RSEL settings. "
+        f"{trim_status} At slow, with the die a fraction of a degree above a code's trip, TSD_N can still "
+        "read high at 20 us, so the search can end one code low.", "",
         f"Over every code at tt the rising trip runs from {code_trips[low][0]:.2f} to {code_trips[low][-1]:.2f} C "
         f"at RSEL low, in steps of {min(code_steps[low]):.2f} to {max(code_steps[low]):.2f} C, and from "
         f"{code_trips[high][0]:.2f} to {code_trips[high][-1]:.2f} C at RSEL high, in steps of "
@@ -897,10 +902,12 @@ def write_markdown(inputs, out):
         f"The search was also run at the crossings and with Q2's leakage doubled ({search_run}).", "",
         table(["run", "code", "trimmed 125 C trip (C)", "trimmed 145 C trip (C)", "error at 125 C (C)",
                "error at 145 C (C)"], search_rows), "",
-        "TEST steers 2.5 mirror units of test current and the VA leg's own unit into the string, so the "
-        "selected tap rises above VA at any temperature from -40 C and TSD_N falls within about 4 us (bench "
-        "test_mode). TEST falling restarts the power-up hold, which clears the hysteresis that the test "
-        "switched on, so TSD_N reads the die again after about 10 us. In test mode, with every input at "
+        "TEST steers 2.5 mirror units of test current and the VA leg's own unit into the string, so with "
+        "RSEL low the selected tap rises above VA at any temperature from -40 C and TSD_N falls within about "
+        "4 us (bench test_mode, which runs RSEL low only). With RSEL high at -40 C the 145 C tap stays below "
+        "VA, and TSD_N falls only after VA, left without bias by TEST, has drifted down, far later than 4 us, "
+        "so test mode is run with RSEL low. TEST falling restarts the power-up hold, which clears the "
+        "hysteresis that the test switched on, so TSD_N reads the die again after about 10 us. In test mode, with every input at "
         "0.7 VDD, the supply current is that of row supply_current_levels.", "")
 
     put("## Operating conditions", "",
@@ -927,6 +934,8 @@ def write_markdown(inputs, out):
         + netlist_text, "")
 
     put("## Main figures", "", table(FIGURE_HEADER, figure_rows(main, figures_main, MAIN_ROWS)), "",
+        "The start-up times after the supply ramp run from the end of the ramp, when VDD reaches its final "
+        "value, not from its start; those after EN run from EN's rise through VDD/2.", "",
         f"![Trip and release at each corner]({CORNER_PLOT})", "",
         f"The plot shows the rising trip and the release (trip less hysteresis) at each corner, from "
         f"signoff run {main.path} on the {sources_of(values, TRIP_ROWS.values())} netlists.", "")

@@ -622,6 +622,13 @@ runs; "schematic" means the core's schematic with the bias core's, "extracted" b
      - met: trimmed errors -0.25 to +0.05 C at 125 C and +0.45 to +0.65 C at 145 C at the five
        corners, -0.25 to +0.05 C and +0.25 to +0.65 C over 10 samples at tt (bench trim,
        extracted); -0.25 to +0.25 C and +0.45 to +0.85 C on the schematic
+   * - R21-1
+     - review runs (extracted): TEST at RSEL high, -40 C, tripped only after VA drifted, 48 to
+       100 us; hold, start-up and input-edge figures held only under unstated conditions
+     - documents overstated
+     - README and datasheet narrowed
+     - review runs
+     - met
 
 Unit Gummel run (DR11)
 ----------------------
@@ -685,14 +692,16 @@ most 13.7 us after EN at slow and 165 C.
        with 0.5 mV. Fast gives the same three edges at three overdrives spread over 0.6 mV. When HOT
        switches, VPC rises by about 36 mV and VB_sel - VA swings by +10 mV and then -6 mV, so the
        comparator rings. With ARM held empty, TSD_N toggled with a period of about 4.4 us until the
-       run ended at 50 us. Slow gave at most one edge at three overdrives
-     - up to three TSD_N edges at start-up near the trip. The level after arming is right
+       run ended at 50 us. Slow, die at 125.17 C, code -9 (trip about 0.24 C below the die): TSD_N
+       fell, rose and fell again, its last edge more than 20 us after EN rose
+     - up to three TSD_N edges at start-up near the trip; at slow the search's read at 20 us can
+       see TSD_N high and end one code low. The level after arming is right
      - drive TSD_N from HOTA, so it changes only once armed. That adds the arm delay to the start-up
        rows, and at slow it puts arming 23 us after EN begins to rise, past the 20 us read of the
        trim search, so the delay must be cut first. Otherwise the kick must be kept off VPC. In the
        deck, 50 pF from VPC to VDD left one edge after arming, while 2 pF left all three, so VPC
        carries the kick. The coupling device was not isolated
-     - scratch decks from bench startup (extracted)
+     - scratch decks from bench startup; at slow, a review deck of one search trial (extracted)
      - open
    * - R13-6
      - the arm delay over process and temperature, from the hold to arming: 11.2, 8.6, 6.1 and 4.9

@@ -36,7 +36,7 @@ extractions.
 | EN | input | high runs the macro; low stops every current, holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TRIM[5:0] | input | trim code, two's complement: about 0.35 C a step at 125 C, code 0 untrimmed, a higher code trips hotter |
-| TEST | input | high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold |
+| TEST | input | with RSEL low, high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold. Run test mode with RSEL low |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail, up to 2 pF with 1 uA pulled to either rail |
 
 TRIM[5:0] scales the sense current, and so both taps, through fractional units of the sense leg
@@ -44,17 +44,24 @@ TRIM[5:0] scales the sense current, and so both taps, through fractional units o
 between VB and VSS, so no switch sits in series with a current that sets VB. The string gets
 31 - code LSB of trim current, about 0.35 C a step at 125 C and 0.27 C at 145 C, and about 11 C
 each way at 125 C. TEST steers 2.5 units of test current and the diode leg's unit into VB and
-leaves VA to QA, so the selected tap rises above VA at any temperature from -40 C; TEST also
-empties RDY and holds HOLD low, so its fall restarts the power-up hold. The production search
-reads TSD_N 20 us after EN rises at 125.17 C and ends on a code whose trip lies within 0.25 C of
-125 C at the five corners (doc/design_review.rst R13-4).
+leaves VA to QA, so with RSEL low the selected tap rises above VA at any temperature from -40 C;
+TEST also empties RDY and holds HOLD low, so its fall restarts the power-up hold. With RSEL high
+at -40 C the 145 C tap stays below VA, and TSD_N falls only after VA, left without bias by TEST,
+has drifted down, far later than with RSEL low, so test mode is run with RSEL low; bench
+test_mode runs RSEL low only. The production search reads TSD_N 20 us after EN rises at
+125.17 C; in the CI run of commit 49e89f1 and in make trim it ended on a code that met the 0.5 C
+target of row trim_125 (doc/design_review.rst R13-4). At slow, with the die a fraction of a
+degree above a code's trip, TSD_N can still read high at 20 us, so the search can end one code
+low.
 
 EN, RSEL, TRIM[5:0] and TEST are 3.3 V CMOS inputs. Each enters a buffer whose first stage
 switches at 0.51 to 0.52 VDD over the corners and draws about 0.1 to 0.2 uA with its input at
 0.7 VDD, so levels of 0.3 and 0.7 VDD are read correctly. Each edge of EN and RSEL may take up to
 1 ms from rail to rail. The buffers
 have no hysteresis, so while a slow edge passes the threshold the supply current rises for a
-while, most while EN falls (rows input_edge and input_edge_current). The shutdown current is
+while, most while EN falls (rows input_edge and input_edge_current). The figure of row
+input_edge_current is taken with RSEL low while EN falls, since bench input_edge brings RSEL back
+low before EN falls; with RSEL held high the peak while EN falls is higher. The shutdown current is
 stated with EN at VSS. With EN at 0.3 VDD the two enable stages draw a little current (not
 measured since the core's stage was narrowed), and with EN low the range buffer draws nothing
 whatever the level of RSEL. After EN rises, after a supply ramp
@@ -62,8 +69,9 @@ with EN tied high, or after the supply dips below about 1.3 V, HOT is held low f
 from the moment the core runs, while VA and VB settle, so TSD_N reads high until then. The
 hysteresis leg is armed 4.4 to 11.9 us after the hold ends (shorter when hot), so a false HOT
 while the comparator recovers from its start-up overdrive cannot latch. With the die within about
-0.2 C of the trip when EN rises, TSD_N can fall, rise and fall again before the leg is armed
-(doc/design_review.rst, R13-5; signoff/pending). The hysteresis switch is driven from HOT
+0.2 C of the trip when EN rises, TSD_N can fall, rise and fall again before the leg is armed,
+and at slow its last edge can come more than 20 us after EN rises (doc/design_review.rst, R13-5;
+signoff/pending). The hysteresis switch is driven from HOT
 inside the core, so nothing hung on the TSD_N pin enters the hysteresis loop (row load_shift).
 
 ## Results
@@ -72,7 +80,10 @@ The table gives every row of `signoff/tsd.toml` from its run in the CI run of co
 minutes on 8 cores), with both drawn blocks simulated from their extractions, at the five corners
 of the locked limits: tt (3.3 V), slow (ss, 2.7 V), fast (ff, 3.6 V), fast_lowv (ff, 2.7 V) and
 slow_highv (ss, 3.6 V). The start-up rows run at -40, 27 and 165 C at every corner, and the
-mismatch rows over fixed seeds at tt. The tt column lists each of the row's runs at tt.
+mismatch rows over fixed seeds at tt. The start-up times after the supply ramp (rows startup_ramp
+and bias_startup) run from the end of the ramp, when VDD reaches its final value, not from its
+start; those after EN (rows startup_en and bias_startup) run from EN's rise through VDD/2. The tt
+column lists each of the row's runs at tt.
 
 | row | figure | limit | tt | every run of the row | status |
 |---|---|---|---|---|---|
