@@ -96,7 +96,7 @@ PORTS = [
     ("RSEL", "input", "low selects the 125 C trip, high the 145 C trip"),
     ("TRIM[5:0]", "input", "trim code, two's complement; 0 is the untrimmed macro, a higher code trips hotter"),
     ("TEST", "input", "with RSEL low, high trips the macro at any temperature from -40 C through a test current "
-                      "into the string; test mode is run with RSEL low"),
+                      "into the string"),
     ("TSD_N", "output", "low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail"),
 ]
 
@@ -907,8 +907,8 @@ def write_markdown(inputs, out):
         "4 us (bench test_mode, which runs RSEL low only). With RSEL high at -40 C the 145 C tap stays below "
         "VA, and TSD_N falls only after VA, left without bias by TEST, has drifted down, far later than 4 us, "
         "so test mode is run with RSEL low. TEST falling restarts the power-up hold, which clears the "
-        "hysteresis that the test switched on, so TSD_N reads the die again after about 10 us. In test mode, with every input at "
-        "0.7 VDD, the supply current is that of row supply_current_levels.", "")
+        "hysteresis that the test switched on, so TSD_N reads the die again after about 10 us. In test mode, "
+        "with every input at 0.7 VDD, the supply current is that of row supply_current_levels.", "")
 
     put("## Operating conditions", "",
         "The macro runs from 2.7 to 3.6 V and is specified from -40 to 150 C. The temperature sweeps are "

@@ -36,7 +36,7 @@ extractions.
 | EN | input | high runs the macro; low stops every current, holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TRIM[5:0] | input | trim code, two's complement: about 0.35 C a step at 125 C, code 0 untrimmed, a higher code trips hotter |
-| TEST | input | with RSEL low, high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold. Run test mode with RSEL low |
+| TEST | input | with RSEL low, high trips the macro at any temperature from -40 C through a test current into the string; its fall restarts the power-up hold |
 | TSD_N | output | low while the die is hot; CMOS, rail to rail, up to 2 pF with 1 uA pulled to either rail |
 
 TRIM[5:0] scales the sense current, and so both taps, through fractional units of the sense leg

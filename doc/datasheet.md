@@ -13,7 +13,7 @@ Bamvane is a thermal-shutdown macro for 3.3 V microcontrollers on IHP SG13G2, bu
 | EN | input | high runs the macro, low stops every current and holds TSD_N high |
 | RSEL | input | low selects the 125 C trip, high the 145 C trip |
 | TRIM[5:0] | input | trim code, two's complement; 0 is the untrimmed macro, a higher code trips hotter |
-| TEST | input | with RSEL low, high trips the macro at any temperature from -40 C through a test current into the string; test mode is run with RSEL low |
+| TEST | input | with RSEL low, high trips the macro at any temperature from -40 C through a test current into the string |
 | TSD_N | output | low while the die is hot, CMOS, rail to rail, at most 2 pF with 1 uA to either rail |
 
 EN, RSEL, TRIM[5:0] and TEST are 3.3 V CMOS inputs and are read correctly at 0.3 and 0.7 VDD, and none draws current while it sits at a rail. Each edge of EN and RSEL may take up to 1 ms from rail to rail (rows input_edge and input_edge_current). Their buffers have no hysteresis, so while a slow edge passes the threshold the supply current rises for a while, most while EN falls. The figure of row input_edge_current is taken with RSEL low while EN falls, since the bench brings RSEL back low before EN falls; with RSEL held high the peak while EN falls is higher. After EN rises or the supply comes up, HOT is held low for about 10 us from the moment the core runs, while VA and VB settle, so TSD_N reads high until then; counted from EN's rise, the hold ends well over 10 us later at slow. A dip of the supply below about 1.3 V (at 125 C) restarts that hold.
